@@ -50,7 +50,7 @@ cpath_ptat loop_ptat_x path_ptat 1
 rpath_ptat path_ptat vpb 2k
 rcancel_ptat xptat.amp cancel_ptat -2k
 ccancel_ptat cancel_ptat vpb 1
-iprobe_ptat xptat.amp vpb dc 0
+iprobe_ptat xptat.amp vpb dc 0 ac 0
 * break ptat: end
 
 valias_vber loop_vber_y xvber.amp dc 0
@@ -61,10 +61,11 @@ cpath_vber loop_vber_x path_vber 1
 rpath_vber path_vber xvber.drive 2k
 rcancel_vber xvber.amp cancel_vber -2k
 ccancel_vber cancel_vber xvber.drive 1
-iprobe_vber xvber.amp xvber.drive dc 0
+iprobe_vber xvber.amp xvber.drive dc 0 ac 0
 
-* Give the nodes of the switch tree a 1 TOhm path, since the open switches stall the operating point
-.option rshunt=1e12
+* Give the nodes of the switch tree a 1 TOhm path, and go to source stepping at once, since gmin
+* stepping fails on these blocks and costs seconds an operating point
+.option rshunt=1e12 gminsteps=0
 .nodeset v(vpb)=0.76 v(vpbc)=0.54 v(xptat.a)=0.62 v(xptat.b)=0.62 v(xptat.startb)={vdd} v(xptat.start)=0
 .nodeset v(xvber.e3)=0.64 v(xvber.sense)=0.64 v(xvber.drive)=0.75 v(vnc)=0.3 v(vncc)=0.5
 .nodeset v(vbpj)=0.75 v(vbpc)=0.63 v(vbnc)=0.72 v(xbias.vs)=0.38 v(xbias.jm)={vdd-0.16} v(xbias.jm2)={vdd-0.16}
@@ -77,15 +78,13 @@ set num_threads=1
 set probe_nominal = 2000
 foreach loop ptat vber
   * loop body: begin
-  * Measure RO with 1 nA across it: the load draws no DC current, so all of it flows back through RO.
-  op
-  let probe_voltage = v(loop_{$loop}_y) - v(probe_{$loop}_load)
-  set probe_zero = "$&probe_voltage"
-  alter iprobe_{$loop} dc = 1e-9
-  op
-  alter iprobe_{$loop} dc = 0
-  let probe_voltage = v(loop_{$loop}_y) - v(probe_{$loop}_load)
-  let probe_value = ($probe_zero - probe_voltage)/1e-9
+  * Measure RO by 1 A of AC across it at 1 Hz: the load draws no current there, so all of it flows
+  * back through RO, and the AC solution is exact where two operating points would differ by their
+  * tolerance. The two cancelling branches still hold 2 kOhm each and so cancel each other here.
+  alter iprobe_{$loop} acmag = 1
+  ac lin 1 1 1
+  alter iprobe_{$loop} acmag = 0
+  let probe_value = real(v(probe_{$loop}_load) - v(loop_{$loop}_y))
   let probe_negative = -probe_value
   set probe_resistance = "$&probe_value"
   set probe_cancel = "$&probe_negative"

@@ -49,15 +49,15 @@ icascode_low cascode_low 0 2u
 xcascode_high vdd vbnc cascode_high 0 sg13_lv_nmos w=4u l=0.5u ng=1
 icascode_high cascode_high 0 25u
 
-* Start the operating point near the solution, and give the nodes of the switch tree a 1 TOhm path,
-* since the open switches and the start-up latch otherwise send ngspice into source stepping.
-.option rshunt=1e12
+* Start the operating point near the solution, give the nodes of the switch tree a 1 TOhm path, and
+* go to source stepping at once, since gmin stepping fails on these blocks and costs seconds a point.
+.option rshunt=1e12 gminsteps=0
 .nodeset v(vpb)=0.76 v(vpbc)=0.54 v(xptat.a)=0.62 v(xptat.b)=0.62 v(xptat.startb)={vdd} v(xptat.start)=0
 .nodeset v(xvber.e3)=0.64 v(xvber.sense)=0.64 v(xvber.drive)=0.75 v(vnc)=0.3 v(vncc)=0.5
 .nodeset v(vbpj)=0.75 v(vbpc)=0.63 v(vbnc)=0.72 v(xbias.vs)=0.38 v(xbias.jm)={vdd-0.16} v(xbias.jm2)={vdd-0.16}
 .nodeset v(xbias.nt)=0.27 v(xbias.ntm)=0.21 v(xbias.ntm2)=0.23 v(xbias.ncm)=0.22 v(xbias.nbm)=0.21
 .nodeset v(cascode_low)=0.42 v(cascode_high)=0.3
-* Guess the taps and the tree near VBE3, so that each code converges without source stepping
+* Guess the taps and the tree near VBE3, so that most codes converge by Newton iteration alone
 .nodeset v(xvber.t0)=0.688 v(xvber.t1)=0.687 v(xvber.t2)=0.686 v(xvber.t3)=0.684 v(xvber.t4)=0.683 v(xvber.t5)=0.681 v(xvber.t6)=0.680 v(xvber.t7)=0.679
 .nodeset v(xvber.t8)=0.677 v(xvber.t9)=0.676 v(xvber.t10)=0.674 v(xvber.t11)=0.673 v(xvber.t12)=0.671 v(xvber.t13)=0.670 v(xvber.t14)=0.669 v(xvber.t15)=0.667
 .nodeset v(xvber.t16)=0.666 v(xvber.t17)=0.664 v(xvber.t18)=0.663 v(xvber.t19)=0.661 v(xvber.t20)=0.660 v(xvber.t21)=0.659 v(xvber.t22)=0.657 v(xvber.t23)=0.656
@@ -91,6 +91,8 @@ let idd_vber_ua = -1e6*i(vsupply_vber)
 let idd_bias_ua = -1e6*i(vsupply_bias)
 let vbe3_v = v(xvber.e3)
 let dvbe_mv = 1e3*(v(xptat.a) - v(xptat.e2))
+let ptat_input_uv = 1e6*(v(xptat.b) - v(xptat.a))
+let vber_input_uv = 1e6*(v(xvber.sense) - v(xvber.e3))
 echo "ip_ua = $&ip_ua"
 echo "ic_ua = $&ic_ua"
 echo "j_ua = $&j_ua"
@@ -102,15 +104,17 @@ echo "idd_vber_ua = $&idd_vber_ua"
 echo "idd_bias_ua = $&idd_bias_ua"
 echo "vbe3_v = $&vbe3_v"
 echo "dvbe_mv = $&dvbe_mv"
+echo "ptat_input_uv = $&ptat_input_uv"
+echo "vber_input_uv = $&vber_input_uv"
 
 * Keep what later plots need in variables, since each analysis starts a new plot
-let supply = v(vdd)
-set supply_nominal = "$&supply"
+let supply_now = v(vdd)
+set supply_nominal = "$&supply_now"
 set ip_nominal = "$&ip_ua"
 set ic_nominal = "$&ic_ua"
 set j_nominal = "$&j_ua"
 
-* Move each copy over the supply range and its drain range
+* Move each copy over the supply range and its drain range, then over the supply alone
 set p_low = 2
 set p_high = 0
 set c_low = 2
@@ -122,15 +126,21 @@ foreach supply 1.14 1.26
   alter vsupply_vber dc = $supply
   alter vsupply_bias dc = $supply
   alter vsupply dc = $supply
-  foreach drain_end 1 2
+  foreach drain_end 1 2 3
     if $drain_end = 1
       alter vdrain_p dc = 0.35
       alter vdrain_j dc = 0.35
       alter vdrain_c dc = 0.35
-    else
+    end
+    if $drain_end = 2
       alter vdrain_p dc = 0.8
       alter vdrain_j dc = 0.8
       alter vdrain_c dc = 0.9
+    end
+    if $drain_end = 3
+      alter vdrain_p dc = 0.6
+      alter vdrain_j dc = 0.6
+      alter vdrain_c dc = 0.6
     end
     op
     let ratio_p = 1e6*i(vdrain_p)/$ip_nominal
@@ -154,6 +164,15 @@ foreach supply 1.14 1.26
     if ratio_j > $j_high
       set j_high = "$&ratio_j"
     end
+    if $drain_end = 3
+      if $supply < 1.2
+        set p_supply_low = "$&ratio_p"
+        set c_supply_low = "$&ratio_c"
+      else
+        set p_supply_high = "$&ratio_p"
+        set c_supply_high = "$&ratio_c"
+      end
+    end
   end
 end
 let ip_move_pct = 100*($p_high - $p_low)
@@ -162,6 +181,11 @@ let j_move_pct = 100*($j_high - $j_low)
 echo "ip_move_pct = $&ip_move_pct"
 echo "ic_move_pct = $&ic_move_pct"
 echo "j_move_pct = $&j_move_pct"
+* Supply alone, drains at 0.6 V
+let ip_supply_pct = 100*abs($p_supply_high - $p_supply_low)
+let ic_supply_pct = 100*abs($c_supply_high - $c_supply_low)
+echo "ip_supply_pct = $&ip_supply_pct"
+echo "ic_supply_pct = $&ic_supply_pct"
 alter vsupply_ptat dc = $supply_nominal
 alter vsupply_vber dc = $supply_nominal
 alter vsupply_bias dc = $supply_nominal

@@ -27,211 +27,211 @@ C {devices/opin.sym} -400 280 0 0 {name=p8 lab=VBPC}
 C {devices/lab_pin.sym} -400 280 0 1 {name=l8 lab=VBPC}
 C {devices/opin.sym} -400 320 0 0 {name=p9 lab=VBNC}
 C {devices/lab_pin.sym} -400 320 0 1 {name=l9 lab=VBNC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MP
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 150 0 0 {name=MP
 w=8u
 l=2u
 ng=1
 m=1}
-C {devices/lab_pin.sym} 220 130 0 0 {name=l10 lab=cp}
-C {devices/lab_pin.sym} 180 100 0 1 {name=l11 lab=VPB}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l12 lab=VDD}
-C {devices/lab_pin.sym} 220 100 0 0 {name=l13 lab=VDD}
-T {unit copy of I_P into the NMOS turn-around} 310 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 100 0 0 {name=MPC
+C {devices/lab_pin.sym} 220 180 0 0 {name=l10 lab=cp}
+C {devices/lab_pin.sym} 180 150 0 1 {name=l11 lab=VPB}
+C {devices/lab_pin.sym} 220 120 0 0 {name=l12 lab=VDD}
+C {devices/lab_pin.sym} 220 150 0 0 {name=l13 lab=VDD}
+T {unit copy of I_P into the NMOS turn-around} 270 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 150 0 0 {name=MPC
 w=8u
 l=1u
 ng=1
 m=1}
-C {devices/lab_pin.sym} 740 130 0 0 {name=l14 lab=nt}
-C {devices/lab_pin.sym} 700 100 0 1 {name=l15 lab=VPBC}
-C {devices/lab_pin.sym} 740 70 0 0 {name=l16 lab=cp}
-C {devices/lab_pin.sym} 740 100 0 0 {name=l17 lab=VDD}
-T {cascode of MP} 830 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 100 0 0 {name=MT1
+C {devices/lab_pin.sym} 1720 180 0 0 {name=l14 lab=nt}
+C {devices/lab_pin.sym} 1680 150 0 1 {name=l15 lab=VPBC}
+C {devices/lab_pin.sym} 1720 120 0 0 {name=l16 lab=cp}
+C {devices/lab_pin.sym} 1720 150 0 0 {name=l17 lab=VDD}
+T {cascode of MP} 1770 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 150 0 0 {name=MT1
 w=8u
 l=8u
 ng=1
 m=1}
-C {devices/lab_pin.sym} 1260 70 0 0 {name=l18 lab=ntm}
-C {devices/lab_pin.sym} 1220 100 0 1 {name=l19 lab=nt}
-C {devices/lab_pin.sym} 1260 130 0 0 {name=l20 lab=VSS}
-C {devices/lab_pin.sym} 1260 100 0 0 {name=l21 lab=VSS}
-T {turn-around diode for I_P, NMOS unit} 1350 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 100 0 0 {name=MT1C
+C {devices/lab_pin.sym} 3220 120 0 0 {name=l18 lab=ntm}
+C {devices/lab_pin.sym} 3180 150 0 1 {name=l19 lab=nt}
+C {devices/lab_pin.sym} 3220 180 0 0 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 3220 150 0 0 {name=l21 lab=VSS}
+T {turn-around diode for I_P, NMOS unit} 3270 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 150 0 0 {name=MT1C
 w=8u
 l=4u
 ng=1
 m=1}
-C {devices/lab_pin.sym} 1780 70 0 0 {name=l22 lab=nt}
-C {devices/lab_pin.sym} 1740 100 0 1 {name=l23 lab=VNCC}
-C {devices/lab_pin.sym} 1780 130 0 0 {name=l24 lab=ntm}
-C {devices/lab_pin.sym} 1780 100 0 0 {name=l25 lab=VSS}
-T {cascode of MT1, its drain is the diode gate} 1870 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 100 0 0 {name=MT2
+C {devices/lab_pin.sym} 4720 120 0 0 {name=l22 lab=nt}
+C {devices/lab_pin.sym} 4680 150 0 1 {name=l23 lab=VNCC}
+C {devices/lab_pin.sym} 4720 180 0 0 {name=l24 lab=ntm}
+C {devices/lab_pin.sym} 4720 150 0 0 {name=l25 lab=VSS}
+T {cascode of MT1, its drain is the diode gate} 4770 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 370 0 0 {name=MT2
 w=8u
 l=8u
 ng=1
 m=1}
-C {devices/lab_pin.sym} 2300 70 0 0 {name=l26 lab=ntm2}
-C {devices/lab_pin.sym} 2260 100 0 1 {name=l27 lab=nt}
-C {devices/lab_pin.sym} 2300 130 0 0 {name=l28 lab=VSS}
-C {devices/lab_pin.sym} 2300 100 0 0 {name=l29 lab=VSS}
-T {copy of I_P into the J diode} 2390 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 100 0 0 {name=MT2C
+C {devices/lab_pin.sym} 220 340 0 0 {name=l26 lab=ntm2}
+C {devices/lab_pin.sym} 180 370 0 1 {name=l27 lab=nt}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l28 lab=VSS}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l29 lab=VSS}
+T {copy of I_P into the J diode} 270 325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 370 0 0 {name=MT2C
 w=8u
 l=4u
 ng=1
 m=1}
-C {devices/lab_pin.sym} 2820 70 0 0 {name=l30 lab=VBPJ}
-C {devices/lab_pin.sym} 2780 100 0 1 {name=l31 lab=VNCC}
-C {devices/lab_pin.sym} 2820 130 0 0 {name=l32 lab=ntm2}
-C {devices/lab_pin.sym} 2820 100 0 0 {name=l33 lab=VSS}
-T {cascode of MT2} 2910 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 0 {name=MC
+C {devices/lab_pin.sym} 1720 340 0 0 {name=l30 lab=VBPJ}
+C {devices/lab_pin.sym} 1680 370 0 1 {name=l31 lab=VNCC}
+C {devices/lab_pin.sym} 1720 400 0 0 {name=l32 lab=ntm2}
+C {devices/lab_pin.sym} 1720 370 0 0 {name=l33 lab=VSS}
+T {cascode of MT2} 1770 325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 370 0 0 {name=MC
 w=8u
 l=8u
 ng=1
 m=1}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l34 lab=ncm}
-C {devices/lab_pin.sym} 180 360 0 1 {name=l35 lab=VNC}
-C {devices/lab_pin.sym} 220 390 0 0 {name=l36 lab=VSS}
-C {devices/lab_pin.sym} 220 360 0 0 {name=l37 lab=VSS}
-T {unit copy of w*I_C into the J diode} 310 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 360 0 0 {name=MCC
+C {devices/lab_pin.sym} 3220 340 0 0 {name=l34 lab=ncm}
+C {devices/lab_pin.sym} 3180 370 0 1 {name=l35 lab=VNC}
+C {devices/lab_pin.sym} 3220 400 0 0 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 3220 370 0 0 {name=l37 lab=VSS}
+T {unit copy of w*I_C into the J diode} 3270 325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 370 0 0 {name=MCC
 w=8u
 l=4u
 ng=1
 m=1}
-C {devices/lab_pin.sym} 740 330 0 0 {name=l38 lab=VBPJ}
-C {devices/lab_pin.sym} 700 360 0 1 {name=l39 lab=VNCC}
-C {devices/lab_pin.sym} 740 390 0 0 {name=l40 lab=ncm}
-C {devices/lab_pin.sym} 740 360 0 0 {name=l41 lab=VSS}
-T {cascode of MC} 830 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 360 0 0 {name=MJ
+C {devices/lab_pin.sym} 4720 340 0 0 {name=l38 lab=VBPJ}
+C {devices/lab_pin.sym} 4680 370 0 1 {name=l39 lab=VNCC}
+C {devices/lab_pin.sym} 4720 400 0 0 {name=l40 lab=ncm}
+C {devices/lab_pin.sym} 4720 370 0 0 {name=l41 lab=VSS}
+T {cascode of MC} 4770 325 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 590 0 0 {name=MJ
 w=16u
 l=2u
 ng=2
 m=1}
-C {devices/lab_pin.sym} 1260 390 0 0 {name=l42 lab=jm}
-C {devices/lab_pin.sym} 1220 360 0 1 {name=l43 lab=VBPJ}
-C {devices/lab_pin.sym} 1260 330 0 0 {name=l44 lab=VDD}
-C {devices/lab_pin.sym} 1260 360 0 0 {name=l45 lab=VDD}
-T {J diode and the unit J source, W/L 8, 0.1 V of saturation voltage at 4.5 uA} 1350 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 360 0 0 {name=MJC
+C {devices/lab_pin.sym} 220 620 0 0 {name=l42 lab=jm}
+C {devices/lab_pin.sym} 180 590 0 1 {name=l43 lab=VBPJ}
+C {devices/lab_pin.sym} 220 560 0 0 {name=l44 lab=VDD}
+C {devices/lab_pin.sym} 220 590 0 0 {name=l45 lab=VDD}
+T {J diode and the unit J source, W/L 8, 0.1 V of saturation voltage at 4.5 uA} 270 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 590 0 0 {name=MJC
 w=16u
 l=0.5u
 ng=2
 m=1}
-C {devices/lab_pin.sym} 1780 390 0 0 {name=l46 lab=VBPJ}
-C {devices/lab_pin.sym} 1740 360 0 1 {name=l47 lab=VBPC}
-C {devices/lab_pin.sym} 1780 330 0 0 {name=l48 lab=jm}
-C {devices/lab_pin.sym} 1780 360 0 0 {name=l49 lab=VDD}
-T {cascode of MJ, its drain is the diode gate} 1870 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 360 0 0 {name=MBN
+C {devices/lab_pin.sym} 1720 620 0 0 {name=l46 lab=VBPJ}
+C {devices/lab_pin.sym} 1680 590 0 1 {name=l47 lab=VBPC}
+C {devices/lab_pin.sym} 1720 560 0 0 {name=l48 lab=jm}
+C {devices/lab_pin.sym} 1720 590 0 0 {name=l49 lab=VDD}
+T {cascode of MJ, its drain is the diode gate} 1770 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 590 0 0 {name=MBN
 w=4u
 l=8u
 ng=1
 m=1}
-C {devices/lab_pin.sym} 2300 330 0 0 {name=l50 lab=nbm}
-C {devices/lab_pin.sym} 2260 360 0 1 {name=l51 lab=VNC}
-C {devices/lab_pin.sym} 2300 390 0 0 {name=l52 lab=VSS}
-C {devices/lab_pin.sym} 2300 360 0 0 {name=l53 lab=VSS}
-T {PMOS cascode bias current, half of w*I_C, for drive} 2390 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 360 0 0 {name=MBNC
+C {devices/lab_pin.sym} 3220 560 0 0 {name=l50 lab=nbm}
+C {devices/lab_pin.sym} 3180 590 0 1 {name=l51 lab=VNC}
+C {devices/lab_pin.sym} 3220 620 0 0 {name=l52 lab=VSS}
+C {devices/lab_pin.sym} 3220 590 0 0 {name=l53 lab=VSS}
+T {PMOS cascode bias current, half of w*I_C, for drive} 3270 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 590 0 0 {name=MBNC
 w=4u
 l=4u
 ng=1
 m=1}
-C {devices/lab_pin.sym} 2820 330 0 0 {name=l54 lab=VBPC}
-C {devices/lab_pin.sym} 2780 360 0 1 {name=l55 lab=VNCC}
-C {devices/lab_pin.sym} 2820 390 0 0 {name=l56 lab=nbm}
-C {devices/lab_pin.sym} 2820 360 0 0 {name=l57 lab=VSS}
-T {cascode of MBN} 2910 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 620 0 0 {name=MBP
+C {devices/lab_pin.sym} 4720 560 0 0 {name=l54 lab=VBPC}
+C {devices/lab_pin.sym} 4680 590 0 1 {name=l55 lab=VNCC}
+C {devices/lab_pin.sym} 4720 620 0 0 {name=l56 lab=nbm}
+C {devices/lab_pin.sym} 4720 590 0 0 {name=l57 lab=VSS}
+T {cascode of MBN} 4770 545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 810 0 0 {name=MBP
 w=2u
 l=6u
 ng=1
 m=1}
-C {devices/lab_pin.sym} 220 650 0 0 {name=l58 lab=VBPC}
-C {devices/lab_pin.sym} 180 620 0 1 {name=l59 lab=VBPC}
-C {devices/lab_pin.sym} 220 590 0 0 {name=l60 lab=VDD}
-C {devices/lab_pin.sym} 220 620 0 0 {name=l61 lab=VDD}
-T {PMOS cascode bias diode, sized so that the J mirror keeps 0.12 to 0.17 V} 310 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 620 0 0 {name=MJ2
+C {devices/lab_pin.sym} 220 840 0 0 {name=l58 lab=VBPC}
+C {devices/lab_pin.sym} 180 810 0 1 {name=l59 lab=VBPC}
+C {devices/lab_pin.sym} 220 780 0 0 {name=l60 lab=VDD}
+C {devices/lab_pin.sym} 220 810 0 0 {name=l61 lab=VDD}
+T {PMOS cascode bias diode, sized so that the J mirror keeps 0.12 to 0.17 V} 270 765 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 810 0 0 {name=MJ2
 w=16u
 l=2u
 ng=2
 m=1}
-C {devices/lab_pin.sym} 740 650 0 0 {name=l62 lab=jm2}
-C {devices/lab_pin.sym} 700 620 0 1 {name=l63 lab=VBPJ}
-C {devices/lab_pin.sym} 740 590 0 0 {name=l64 lab=VDD}
-C {devices/lab_pin.sym} 740 620 0 0 {name=l65 lab=VDD}
-T {unit J copy for the NMOS cascode bias} 830 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 620 0 0 {name=MJ2C
+C {devices/lab_pin.sym} 1720 840 0 0 {name=l62 lab=jm2}
+C {devices/lab_pin.sym} 1680 810 0 1 {name=l63 lab=VBPJ}
+C {devices/lab_pin.sym} 1720 780 0 0 {name=l64 lab=VDD}
+C {devices/lab_pin.sym} 1720 810 0 0 {name=l65 lab=VDD}
+T {unit J copy for the NMOS cascode bias} 1770 765 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 810 0 0 {name=MJ2C
 w=16u
 l=0.5u
 ng=2
 m=1}
-C {devices/lab_pin.sym} 1260 650 0 0 {name=l66 lab=VBNC}
-C {devices/lab_pin.sym} 1220 620 0 1 {name=l67 lab=VBPC}
-C {devices/lab_pin.sym} 1260 590 0 0 {name=l68 lab=jm2}
-C {devices/lab_pin.sym} 1260 620 0 0 {name=l69 lab=VDD}
-T {cascode of MJ2} 1350 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 620 0 0 {name=MR
+C {devices/lab_pin.sym} 3220 840 0 0 {name=l66 lab=VBNC}
+C {devices/lab_pin.sym} 3180 810 0 1 {name=l67 lab=VBPC}
+C {devices/lab_pin.sym} 3220 780 0 0 {name=l68 lab=jm2}
+C {devices/lab_pin.sym} 3220 810 0 0 {name=l69 lab=VDD}
+T {cascode of MJ2} 3270 765 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 810 0 0 {name=MR
 w=4u
 l=0.5u
 ng=1
 m=1}
-C {devices/lab_pin.sym} 1780 590 0 0 {name=l70 lab=VBNC}
-C {devices/lab_pin.sym} 1740 620 0 1 {name=l71 lab=VBNC}
-C {devices/lab_pin.sym} 1780 650 0 0 {name=l72 lab=vs}
-C {devices/lab_pin.sym} 1780 620 0 0 {name=l73 lab=VSS}
-T {replica of the integrator NMOS cascode at J, its source sits at 0.38 V} 1870 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2280 620 0 0 {name=RV0
+C {devices/lab_pin.sym} 4720 780 0 0 {name=l70 lab=VBNC}
+C {devices/lab_pin.sym} 4680 810 0 1 {name=l71 lab=VBNC}
+C {devices/lab_pin.sym} 4720 840 0 0 {name=l72 lab=vs}
+C {devices/lab_pin.sym} 4720 810 0 0 {name=l73 lab=VSS}
+T {replica of the integrator NMOS cascode at J, its source sits at 0.38 V} 4770 765 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1030 0 0 {name=RV0
 w=1u
 l=103u
 m=1
 b=0
 body=VSS}
-C {devices/lab_pin.sym} 2280 590 0 0 {name=l74 lab=vs}
-C {devices/lab_pin.sym} 2280 650 0 0 {name=l75 lab=rv1}
-T {replica source level, unit 1 of 3, J times 80 kOhm puts the replica source at 0.38 V} 2390 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 620 0 0 {name=RV1
+C {devices/lab_pin.sym} 200 1000 0 0 {name=l74 lab=vs}
+C {devices/lab_pin.sym} 200 1060 0 0 {name=l75 lab=rv1}
+T {replica source level, unit 1 of 3, J times 80 kOhm puts the replica source at 0.38 V} 270 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 1030 0 0 {name=RV1
 w=1u
 l=103u
 m=1
 b=0
 body=VSS}
-C {devices/lab_pin.sym} 2800 590 0 0 {name=l76 lab=rv1}
-C {devices/lab_pin.sym} 2800 650 0 0 {name=l77 lab=rv2}
-T {replica source level, unit 2 of 3, J times 80 kOhm puts the replica source at 0.38 V} 2910 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 880 0 0 {name=RV2
+C {devices/lab_pin.sym} 1700 1000 0 0 {name=l76 lab=rv1}
+C {devices/lab_pin.sym} 1700 1060 0 0 {name=l77 lab=rv2}
+T {replica source level, unit 2 of 3, J times 80 kOhm puts the replica source at 0.38 V} 1770 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 1030 0 0 {name=RV2
 w=1u
 l=103u
 m=1
 b=0
 body=VSS}
-C {devices/lab_pin.sym} 200 850 0 0 {name=l78 lab=rv2}
-C {devices/lab_pin.sym} 200 910 0 0 {name=l79 lab=VSS}
-T {replica source level, unit 3 of 3, J times 80 kOhm puts the replica source at 0.38 V} 310 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 880 0 0 {name=CJ
+C {devices/lab_pin.sym} 3200 1000 0 0 {name=l78 lab=rv2}
+C {devices/lab_pin.sym} 3200 1060 0 0 {name=l79 lab=VSS}
+T {replica source level, unit 3 of 3, J times 80 kOhm puts the replica source at 0.38 V} 3270 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4700 1030 0 0 {name=CJ
 w=30u
 l=30u
 m=1}
-C {devices/lab_pin.sym} 720 850 0 0 {name=l80 lab=VBPJ}
-C {devices/lab_pin.sym} 720 910 0 0 {name=l81 lab=VDD}
-T {VBPJ decoupling, 1.4 pF} 830 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 880 0 0 {name=CC
+C {devices/lab_pin.sym} 4700 1000 0 0 {name=l80 lab=VBPJ}
+C {devices/lab_pin.sym} 4700 1060 0 0 {name=l81 lab=VDD}
+T {VBPJ decoupling, 1.4 pF} 4770 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1250 0 0 {name=CC
 w=58u
 l=58u
 m=1}
-C {devices/lab_pin.sym} 1240 850 0 0 {name=l82 lab=VBPC}
-C {devices/lab_pin.sym} 1240 910 0 0 {name=l83 lab=VDD}
-T {VBPC decoupling, 5 pF, holds the kick of twelve switching J cascodes to 4 mV} 1350 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1760 880 0 0 {name=CN
+C {devices/lab_pin.sym} 200 1220 0 0 {name=l82 lab=VBPC}
+C {devices/lab_pin.sym} 200 1280 0 0 {name=l83 lab=VDD}
+T {VBPC decoupling, 5 pF, holds the kick of twelve switching J cascodes to 4 mV} 270 1205 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 1250 0 0 {name=CN
 w=50u
 l=50u
 m=1}
-C {devices/lab_pin.sym} 1760 850 0 0 {name=l84 lab=VBNC}
-C {devices/lab_pin.sym} 1760 910 0 0 {name=l85 lab=VSS}
-T {VBNC decoupling, 3.8 pF, against the 80 kOhm of RV behind the replica} 1870 820 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1700 1220 0 0 {name=l84 lab=VBNC}
+C {devices/lab_pin.sym} 1700 1280 0 0 {name=l85 lab=VSS}
+T {VBNC decoupling, 3.8 pF, against the 80 kOhm of RV behind the replica} 1770 1205 0 0 0.2 0.2 {}
