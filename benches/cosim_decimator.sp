@@ -9,14 +9,18 @@ cclkpin clkpin 0 20f
 xckbuf clk clkpin vdd 0 sg13g2_buf_2
 cclk clk 0 20f
 
-* decisions: 1 in odd cycles from cycle 3, changing 5 ns after the rising edge
-vbs bssrc 0 pulse(0 {vdd} 3.005u 0.5n 0.5n 1u 2u)
+* decisions: 1 in even cycles from cycle 4, changing 5 ns after the rising edge
+vbs bssrc 0 pulse(0 {vdd} 4.005u 0.5n 0.5n 1u 2u)
 xbsbuf bs bssrc vdd 0 sg13g2_buf_2
 cbs bs 0 20f
 
-* control: reset released at 0.2 us, start seen at the rising edge of 1 us only
+* control: reset released at 0.2 us, start raised at 1.7 us and dropped at 139.7 us
+* The edge at 1 us sees start low, so the edge at 2 us accepts it. start falls at 48.7 us and rises
+* again at 50.7 us, during the conversion, which must start nothing, and done then stays high until
+* the edge at 140 us sees start low.
 vrstn rstn 0 pwl(0 0 0.2u 0 0.201u {vdd})
-vstart start 0 pwl(0 0 0.7u 0 0.701u {vdd} 1.3u {vdd} 1.301u 0)
+vstart start 0 pwl(0 0 1.7u 0 1.701u {vdd} 48.7u {vdd} 48.701u 0 50.7u 0 50.701u {vdd}
++ 139.7u {vdd} 139.701u 0)
 
 * decimator, with one input and one output bridge group each
 abridge [clk rstn start bs] [dclk drstn dstart dbs] tocore
@@ -35,26 +39,36 @@ crsti rsti 0 50f
 .control
 set num_threads=1
 save v(clk) v(rsti) v(doneout) v(o12) v(o11) v(o10) v(o9) v(o8) v(o7) v(o6) v(o5) v(o4) v(o3) v(o2) v(o1) v(o0)
-tran 20n 133u
+tran 20n 145u
 
-* Time RSTI against the CLK edges at 1 us and 3 us
+* Time RSTI against the CLK edges at 2 us and 4 us
 meas tran vsupply max v(clk) from=1u to=2u
 let half = vsupply / 2
-meas tran clkrise when v(clk)=$&half rise=1 td=0.9u
-meas tran clkrelease when v(clk)=$&half rise=1 td=2.9u
+meas tran clkrise when v(clk)=$&half rise=1 td=1.9u
+meas tran clkrelease when v(clk)=$&half rise=1 td=3.9u
 meas tran rstrise when v(rsti)=$&half rise=1
 meas tran rstfall when v(rsti)=$&half fall=1
 let rsti_rise_delay_ns = (rstrise - clkrise) * 1e9
 let rsti_fall_delay_ns = (rstfall - clkrelease) * 1e9
 let rsti_high_ns = (rstfall - rstrise) * 1e9
 
-* Read done and the reading after the 128th decision
+* Check that the rise of start during the conversion left RSTI low
+meas tran rsti_late max v(rsti) from=10u to=145u
+let rsti_late_mv = rsti_late * 1e3
+
+* Time done, which rises after the 128th decision and falls at the edge of 140 us
 meas tran donerise when v(doneout)=$&half rise=1
+meas tran donefall when v(doneout)=$&half fall=1
+meas tran clkdrop when v(clk)=$&half rise=1 td=139.9u
 let done_us = donerise * 1e6
+let done_high_us = (donefall - donerise) * 1e6
+let done_fall_delay_ns = (donefall - clkdrop) * 1e9
+
+* Read the reading while done is high
 let reading = 0
 let weight = 1
 foreach bit o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12
-  meas tran level find v($bit) at=132u
+  meas tran level find v($bit) at=138u
   if level > half
     let reading = reading + weight
   end
@@ -65,7 +79,10 @@ end
 echo "rsti_rise_delay_ns = $&rsti_rise_delay_ns"
 echo "rsti_fall_delay_ns = $&rsti_fall_delay_ns"
 echo "rsti_high_ns = $&rsti_high_ns"
+echo "rsti_late_mv = $&rsti_late_mv"
 echo "done_us = $&done_us"
+echo "done_high_us = $&done_high_us"
+echo "done_fall_delay_ns = $&done_fall_delay_ns"
 echo "reading = $&reading"
 .endc
 .end

@@ -18,6 +18,8 @@ module aubsit_decimator (
 
     state_t      state;
     logic [6:0]  step;
+    logic        armed;
+    logic        accept;
     logic        decision;
     logic [7:0]  first;
     logic [13:0] second;
@@ -30,10 +32,19 @@ module aubsit_decimator (
         else        decision <= bs;
     end
 
+    // Remember a low start, so that only a rising start is accepted
+    // armed clears on reset, so a start that is already high when rst_n rises starts nothing
+    // until it has been seen low.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) armed <= 1'b0;
+        else        armed <= !start;
+    end
+
+    assign accept      = (state == IDLE) && start && armed;
     assign first_next  = first + {7'd0, decision};
     assign second_next = second + {6'd0, first_next};
 
-    // Sequence the reset and the count
+    // Sequence the handshake, the reset and the count
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= IDLE;
@@ -43,17 +54,22 @@ module aubsit_decimator (
             second    <= '0;
             dout      <= '0;
             done      <= 1'b0;
-        end else if (start) begin
-            state     <= CLEAR;
-            step      <= '0;
-            int_reset <= 1'b1;
-            first     <= '0;
-            second    <= '0;
-            done      <= 1'b0;
         end else begin
             case (state)
+                IDLE: begin
+                    if (accept) begin
+                        state     <= CLEAR;
+                        step      <= '0;
+                        int_reset <= 1'b1;
+                        first     <= '0;
+                        second    <= '0;
+                        done      <= 1'b0;
+                    end else if (!start) begin
+                        done <= 1'b0;
+                    end
+                end
                 CLEAR: begin
-                    // Release the reset at the second edge after start
+                    // Release the reset at the second edge after the accepted start
                     if (step == 7'd1) begin
                         state     <= COUNT;
                         step      <= '0;
@@ -73,7 +89,7 @@ module aubsit_decimator (
                         done  <= 1'b1;
                     end
                 end
-                default: ;
+                default: state <= IDLE;
             endcase
         end
     end

@@ -10,6 +10,7 @@ set suites {
     trim         {tclsh tests/trim/all.tcl}
     settle       {tclsh tests/settle/settle_test.tcl}
     margins      {tclsh tests/margins/margins_test.tcl}
+    loops        {tclsh tests/loops/loops_test.tcl}
 }
 
 set total_passed 0

@@ -3,43 +3,7 @@
 source [file join [file dirname [info script]] .. deck_cases.tcl]
 set work [file join $root build tests margins]
 file mkdir $work
-set pi [expr {acos(-1)}]
-
-# Return magnitude and phase in degrees of a product of first-order poles
-proc response {gain poles frequency {load_resistance 0} {load_capacitance 0} {source_resistance 0}} {
-    global pi
-    set magnitude $gain
-    set phase 0.0
-    foreach pole $poles {
-        set x [expr {$frequency/$pole}]
-        set magnitude [expr {$magnitude/sqrt(1 + $x*$x)}]
-        set phase [expr {$phase - atan($x)*180/$pi}]
-    }
-    if {$source_resistance > 0} {
-        # Zl/(Zs + Zl) with Zl = R || C: R/(R + Rs + j w C R Rs)
-        set w [expr {2*$pi*$frequency}]
-        set re [expr {$load_resistance + $source_resistance}]
-        set im [expr {$w*$load_capacitance*$load_resistance*$source_resistance}]
-        set magnitude [expr {$magnitude*$load_resistance/hypot($re, $im)}]
-        set phase [expr {$phase - atan2($im, $re)*180/$pi}]
-    }
-    return [list $magnitude $phase]
-}
-
-# Find the 0 dB crossing by bisection on a log scale
-proc crossing {args} {
-    set low 1.0
-    set high 1e10
-    for {set i 0} {$i < 200} {incr i} {
-        set middle [expr {sqrt($low*$high)}]
-        if {[lindex [response {*}[lreplace $args 2 2 $middle]] 0] > 1} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return $low
-}
+source [file join $root tests margins loop_response.tcl]
 
 puts "loop margins: two poles, ideal driver"
 set fc [crossing 1000 {1e3 1e6} 0]

@@ -14,9 +14,21 @@ module decimator_tb;
     logic [12:0] dout;
     logic        done;
 
+    typedef enum logic [1:0] {OFF, RAISE, WAIT_DONE, WAIT_LOW} controller_t;
+
     logic pattern [0:LAST];
+    logic plan [0:1][0:LAST];
     int passed = 0;
     int failed = 0;
+    int resets = 0;
+    logic follow = 1'b0;
+    int accepted = 0;
+    int cycle = LAST;
+    logic reset_seen = 1'b0;
+    controller_t controller = OFF;
+    int wanted = 0;
+    int taken = 0;
+    logic [12:0] readings [0:1];
 
     aubsit_decimator dut (
         .clk(clk), .rst_n(rst_n), .start(start), .bs(bs),
@@ -24,6 +36,53 @@ module decimator_tb;
     );
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // Count the conversions that the decimator begins
+    always @(posedge int_reset) resets++;
+
+    // Drive bs from the plan of the conversion under way, 5 ns after each rising edge
+    always @(posedge clk) begin
+        #5;
+        if (follow) begin
+            if (int_reset === 1'b1 && reset_seen !== 1'b1) begin
+                accepted++;
+                cycle = 0;
+            end else if (cycle < LAST) begin
+                cycle++;
+            end
+            bs = (accepted >= 1 && accepted <= 2) ? plan[accepted - 1][cycle] : 1'b0;
+        end
+        reset_seen = int_reset;
+    end
+
+    // Run the four-phase handshake as a controller clocked by CLK
+    always @(posedge clk) begin
+        case (controller)
+            RAISE: begin
+                start <= 1'b1;
+                controller <= WAIT_DONE;
+            end
+            WAIT_DONE: begin
+                if (done === 1'b1) begin
+                    readings[taken] <= dout;
+                    taken <= taken + 1;
+                    start <= 1'b0;
+                    controller <= WAIT_LOW;
+                end
+            end
+            WAIT_LOW: begin
+                if (done === 1'b0) begin
+                    if (taken < wanted) begin
+                        start <= 1'b1;
+                        controller <= WAIT_DONE;
+                    end else begin
+                        controller <= OFF;
+                    end
+                end
+            end
+            default: ;
+        endcase
+    end
 
     // Record one check
     task automatic check(input string name, input logic ok);
@@ -82,11 +141,145 @@ module decimator_tb;
             if (n == 1) reset_ok &= (int_reset === 1'b1);
             if (n >= 2) reset_ok &= (int_reset === 1'b0);
             if (n < 130) done_ok &= (done === 1'b0);
-            else done_ok &= (done === 1'b1);
+            if (n == 130) begin
+                done_ok &= (done === 1'b1);
+                result = dout;
+            end
+            // start is already low, so the edge after done rises takes it down
+            if (n == 131) done_ok &= (done === 1'b0) && (dout === result);
         end
-        result = dout;
         check({name, ": int_reset high exactly two cycles"}, reset_ok);
-        check({name, ": done rises after the 128th decision"}, done_ok);
+        check({name, ": done high for the one cycle after the 128th decision"}, done_ok);
+    endtask
+
+    // Copy a periodic pattern into one conversion's plan
+    task automatic fill_plan(input int index, input logic [15:0] bits, input int length);
+        fill_periodic(bits, length);
+        for (int n = 0; n <= LAST; n++) plan[index][n] = pattern[n];
+    endtask
+
+    // Hold start high through a conversion and 20 cycles beyond, then drop it
+    task automatic held_start(input string name, input logic [15:0] bits, input int length);
+        int want;
+        int begun;
+        logic [12:0] result;
+        logic reset_ok;
+        logic done_ok;
+        logic idle_ok;
+        reset_ok = 1'b1;
+        done_ok = 1'b1;
+        idle_ok = 1'b1;
+        fill_plan(0, bits, length);
+        want = expected();
+        begun = resets;
+        accepted = 0;
+        follow = 1'b1;
+        @(negedge clk);
+        start = 1'b1;
+        @(posedge clk);
+        #5;
+        reset_ok &= (int_reset === 1'b1) && (done === 1'b0);
+        for (int n = 1; n <= 150; n++) begin
+            @(posedge clk);
+            #5;
+            if (n == 1) reset_ok &= (int_reset === 1'b1);
+            if (n >= 2) reset_ok &= (int_reset === 1'b0);
+            if (n < 130) done_ok &= (done === 1'b0);
+            else done_ok &= (done === 1'b1);
+            if (n == 130) result = dout;
+        end
+        check({name, ": one conversion while start stays high"}, reset_ok && (resets == begun + 1));
+        check({name, ": done stays high while start stays high"}, done_ok && (dout === result));
+
+        @(negedge clk);
+        start = 1'b0;
+        @(posedge clk);
+        #5;
+        check({name, ": done falls at the first edge that samples start low"},
+              (done === 1'b0) && (dout === result));
+        repeat (10) begin
+            @(posedge clk);
+            #5;
+            idle_ok &= (int_reset === 1'b0) && (done === 1'b0) && (dout === result);
+        end
+        check({name, ": nothing starts after start falls"}, idle_ok && (resets == begun + 1));
+        follow = 1'b0;
+        $display("  %s: dout = %0d, expected %0d", name, result, want);
+        check({name, ": reading"}, result === 13'(want));
+    endtask
+
+    // Pulse start, then raise it again at cycle at for width cycles during the conversion
+    task automatic start_during(input string name, input int at, input int width);
+        int want;
+        int begun;
+        int last;
+        logic [12:0] result;
+        logic high;
+        logic done_want;
+        logic reset_ok;
+        logic done_ok;
+        reset_ok = 1'b1;
+        done_ok = 1'b1;
+        done_want = 1'b0;
+        result = 'x;
+        fill_plan(0, 16'b1101011011, 10);
+        want = expected();
+        begun = resets;
+        last = (at + width + 10 > 140) ? at + width + 10 : 140;
+        accepted = 0;
+        follow = 1'b1;
+        @(negedge clk);
+        start = 1'b1;
+        @(posedge clk);
+        #5;
+        start = 1'b0;
+        for (int n = 1; n <= last; n++) begin
+            // Set start for edge n at the falling edge before it
+            @(negedge clk);
+            high = (n >= at) && (n < at + width);
+            start = high;
+            @(posedge clk);
+            #5;
+            if (n >= 2) reset_ok &= (int_reset === 1'b0);
+            done_want = (n == 130) || ((n > 130) && done_want && high);
+            done_ok &= (done === done_want);
+            if (n == 130) result = dout;
+        end
+        follow = 1'b0;
+        check({name, ": no second conversion begins"}, reset_ok && (resets == begun + 1));
+        check({name, ": done rises after the 128th decision and falls with start"}, done_ok);
+        $display("  %s: dout = %0d, expected %0d", name, result, want);
+        check({name, ": reading unchanged"}, (result === 13'(want)) && (dout === result));
+    endtask
+
+    // Take two readings through the controller, each from its own pattern
+    task automatic controller_pair(input logic [15:0] bits_a, input int length_a,
+                                   input logic [15:0] bits_b, input int length_b);
+        int want_a;
+        int want_b;
+        int begun;
+        fill_plan(1, bits_b, length_b);
+        want_b = expected();
+        fill_plan(0, bits_a, length_a);
+        want_a = expected();
+        begun = resets;
+        accepted = 0;
+        taken = 0;
+        wanted = 2;
+        follow = 1'b1;
+        @(negedge clk);
+        controller = RAISE;
+        for (int n = 0; n < 400 && controller != OFF; n++) @(posedge clk);
+        #5;
+        follow = 1'b0;
+        check("controller: both handshakes complete", (controller == OFF) && (taken == 2));
+        check("controller: two conversions begun", resets == begun + 2);
+        $display("  controller: readings %0d and %0d, expected %0d and %0d",
+                 readings[0], readings[1], want_a, want_b);
+        check("controller: first reading is its own", readings[0] === 13'(want_a));
+        check("controller: second reading is its own", readings[1] === 13'(want_b));
+        check("controller: idle afterwards", (start === 1'b0) && (done === 1'b0));
+        controller = OFF;
     endtask
 
     task automatic expect_reading(input string name, input int want);
@@ -145,24 +338,27 @@ module decimator_tb;
         fill_single(130);
         expect_reading("single 1 one cycle late", 0);
 
-        $display("done holds until the next start");
+        $display("a pulsed start");
         fill_constant(1'b0);
         pattern[5] = 1'b1;
-        expect_reading("hold: first conversion", 125);
+        expect_reading("pulse: first conversion", 125);
         repeat (20) @(posedge clk);
-        check("hold: done and dout stay", (done === 1'b1) && (dout === 13'd125));
-
-        $display("start during a conversion");
-        fill_constant(1'b1);
-        @(negedge clk);
-        start = 1'b1;
-        @(posedge clk);
         #5;
-        start = 1'b0;
-        check("restart: done falls at start", done === 1'b0);
-        repeat (60) @(posedge clk);
-        fill_single(2);
-        expect_reading("restart: second start after 60 cycles", 128);
+        check("pulse: done stays low, dout holds",
+              (done === 1'b0) && (dout === 13'd125) && (int_reset === 1'b0));
+
+        $display("a held start");
+        held_start("held", 16'b10010100, 8);
+        held_start("held again", 16'b1101011011, 10);
+
+        $display("a start during a conversion");
+        start_during("pulse at cycle 40", 40, 1);
+        start_during("rise at cycle 60, held past the end", 60, 90);
+        start_during("rise at cycle 129, held past the end", 129, 20);
+
+        $display("back-to-back conversions by a controller on CLK");
+        controller_pair(16'b10010100, 8, 16'b1101011011, 10);
+        controller_pair(16'b1101011011, 10, 16'b10010100, 8);
 
         $display("reset during a conversion");
         fill_constant(1'b1);
@@ -192,6 +388,24 @@ module decimator_tb;
         check("reset: stays idle and known for 200 cycles", clean);
         fill_periodic(16'b10, 2);
         expect_reading("reset: conversion after reset", 4160);
+
+        $display("start high through a reset");
+        @(negedge clk);
+        start = 1'b1;
+        rst_n = 1'b0;
+        #3000;
+        rst_n = 1'b1;
+        clean = 1'b1;
+        repeat (20) begin
+            @(posedge clk);
+            #5;
+            clean &= (int_reset === 1'b0) && (done === 1'b0);
+        end
+        check("reset: a start already high starts nothing", clean);
+        start = 1'b0;
+        @(posedge clk);
+        fill_single(2);
+        expect_reading("reset: start after it was seen low", 128);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "decimator tests failed");

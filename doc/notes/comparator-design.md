@@ -1,7 +1,9 @@
 # Comparator
 
-`aubsit_comparator` reads int2's output current at Y2 during PH2 and latches its sign at the fall
-of PH2. D is 1 when the current into Y2 was positive. It has 37 transistors and draws about 5 uA.
+`aubsit_comparator` reads int2's output current at Y2 during PH2 and latches its sign at the end
+of PH2. D is 1 when int2 sinks current from Y2 (current out of the comparator's input), and it
+changes just after PH1 rises, so the DACs see it before PH1D. It has 41 transistors and draws
+about 5.4 uA.
 
 ## Design
 
@@ -15,19 +17,20 @@ rise until MN supplies it. Y2 therefore stays near 0.58 V with a low input imped
 from -4 to +4 uA, in both phases, and no bias current flows in the followers.
 
 Between the two conducting regions the gate node crosses a dead zone of about two thresholds, at
-a rate that the input current sets. The decision stage is a quarter-size replica of the amplifier
-(NMOS 0.5 um by 8 um with a quarter of J from VBPJ), so it trips when the gate node equals Y2. At
-that point both followers are off, so the threshold sits near zero input current without a
-reference. What remains is mostly the leakage of the wide followers, which grows with temperature
-(about 13 nA at the fast corner at 85 C).
+a rate that the input current sets. The decision stage is a replica of the amplifier (NMOS 0.5 um
+by 8 um with a quarter of J from VBPJ), whose output `take` is high when the gate node is low, so
+it trips when the gate node equals Y2. At that point both followers are off, so the threshold sits
+near zero input current without a reference.
 
-The decision passes a master latch (transparent while PH2 is high, with gated feedback) and a slave
-latch (transparent while PH2 is low, with a weak keeper), so D changes only just after the fall of
-PH2 and holds for the whole next cycle. An output NOR forces D low while RSTI is high. A third
-latch, transparent while PH2 is low, samples RSTI at the rise of PH2 and, when it holds a 1, forces
-the decision that the master takes at the following PH2 fall to 0. The first decision that the
-DACs apply after a reset is therefore 0 whatever the order of the RSTI fall and the PH2 fall at
-the start of the cycle. DB is D inverted and BS is DB inverted.
+The decision is the NOR of `take` and `hold`, so it is 1 for current out of Y2. It passes a master
+latch, transparent while PH2 is high and closed through a transmission gate while PH2 is low, and a
+slave latch, transparent while PH1 is high and closed while PH1 is low. The master therefore takes
+the decision at the end of PH2, and the slave passes it on when PH1 rises. The output NOR forces D
+low while RSTI is high. The `hold` latch is transparent while PH2 is low and samples RSTI when PH2
+rises, at the falling edge of CLK. While it holds a 1 the decision is 0, so the latch stays cleared
+until the first falling edge of CLK after RSTI falls, and the first decision that the DACs apply
+after a reset is 0 whatever the order of the RSTI and PH2 edges. DB is D inverted and BS is DB
+inverted.
 
 ## Ports
 
@@ -39,10 +42,10 @@ the start of the cycle. DB is D inverted and BS is DB inverted.
 | VBPC | in | PMOS cascode gate bias for J |
 | VBNC | in | NMOS cascode gate bias; not used by this cut, no load |
 | Y2 | in (current) | int2's output current, positive into the comparator, held near 0.5 to 0.65 V |
-| PH1, PH1B | in | not used by this cut, no load |
-| PH2, PH2B | in | latch clock, the decision is taken at the fall of PH2 |
+| PH1, PH1B | in | slave latch clock, D changes just after PH1 rises |
+| PH2, PH2B | in | master latch clock, the decision is taken at the end of PH2 |
 | RSTI | in | reset from the decimator through a kit buffer, active high |
-| D | out | decision, 1 for positive current, valid about 2 ns after the PH2 fall |
+| D | out | decision, 1 for current out of Y2, valid about 1 ns after the PH1 rise |
 | DB | out | complement of D |
 | BS | out | buffered copy of D for the decimator |
 
@@ -50,59 +53,73 @@ the start of the cycle. DB is D inverted and BS is DB inverted.
 
 | Item | Value |
 |---|---|
-| Devices on VBPJ | one sg13_lv_pmos w=4u l=2u (J) and one w=1u l=2u (a quarter of J) |
-| Device on VBPC | one sg13_lv_pmos w=4u l=0.5u (cascode of J) |
-| Load on PH2 and PH2B | gates of four transmission gates, 0.15 to 0.6 um wide |
+| Devices on VBPJ | one sg13_lv_pmos w=16u l=2u ng=2 (J, one unit of the bias block) and one w=4u l=2u (a quarter of J) |
+| Device on VBPC | one sg13_lv_pmos w=16u l=0.5u ng=2 (cascode of J) |
+| Load on PH1, PH1B, PH2 and PH2B | gates of transmission gates, 0.15 to 0.6 um wide |
 | Load on RSTI | one transmission gate (0.3 um and 0.6 um) and one NOR input (1 um and 4 um) |
 | D and DB drive | NOR of 1 um NMOS and 4 um PMOS, inverter of 1 um and 2 um, tested with 100 fF each |
 | BS drive | inverter of 0.5 um and 1 um, tested with a flip-flop D pin and 20 fF |
-| Y2 | settles at 0.51 to 0.65 V for inputs of -4 to +4 uA at every corner |
+| Y2 | settles at 0.51 to 0.65 V for inputs of -4 to +4 uA at every corner (first cut's bench) |
 
 ## Results
 
 `benches/comparator.sp` clocks the comparator from the clock generator (CLK through 1 kOhm with
-2 ns edges), makes VBPJ, VBPC and VBNC with diode-connected stand-ins fed by currents, and drives
-Y2 from a cascoded PMOS source minus a cascoded NMOS sink. Each known case holds the opposite
-extreme (4 uA of the other sign) during PH1, so the comparator starts PH2 from the far side of its
-dead zone. Cases of +4 uA, -4 uA, +20 nA and -20 nA are checked just after the PH2 fall and again
-just before the next one, together with two resets (one whose RSTI falls after the PH2 fall and
-one whose RSTI falls before it), and a slow ramp from -100 to +100 nA gives the offset.
+2 ns edges), makes VBPJ and VBPC with the bias block's reference devices fed by currents, and
+drives Y2 from a cascoded PMOS source minus a cascoded NMOS sink. Each known case holds the
+opposite extreme (4 uA of the other sign) during PH1 where it can, so the comparator starts PH2 from
+the far side of its dead zone. Cases of +4 uA, -4 uA, +60 nA and -60 nA alternate the decision
+every cycle, and each is checked just after the next PH1 rise and again just before the CLK edge
+after it. The small cases lie beyond the 50 nA that the offset may take, since the offset reaches
+23 nA at the fast corner. A slow ramp from +100 to -100 nA gives the offset.
 
-| Corner | errors | delay_ns | offset_na | small_current_na | y2_min_v | y2_max_v | y2_transient_min_v | y2_transient_max_v | idd_ua |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 30 C | 0 | 1.15 | 2.7 | 18.5 | 0.548 | 0.584 | 0.366 | 0.714 | 5.24 |
-| tt, 0 C | 0 | 1.15 | 2.8 | 18.4 | 0.541 | 0.582 | 0.352 | 0.708 | 5.15 |
-| tt, 85 C | 0 | 1.14 | 2.9 | 18.3 | 0.561 | 0.592 | 0.399 | 0.721 | 5.49 |
-| slow, ss, 1.14 V, 0 C | 0 | 1.65 | 6.1 | 15.9 | 0.561 | 0.646 | 0.368 | 0.786 | 5.00 |
-| slow, 85 C | 0 | 1.62 | 2.6 | 17.6 | 0.585 | 0.656 | 0.405 | 0.806 | 5.25 |
-| slow, 1.26 V | 0 | 1.27 | 7.4 | 16.2 | 0.592 | 0.646 | 0.369 | 0.778 | 5.07 |
-| fast, ff, 1.26 V, 85 C | 0 | 0.82 | 12.9 | 18.7 | 0.510 | 0.532 | 0.389 | 0.641 | 5.93 |
-| fast, 0 C | 0 | 0.82 | 2.9 | 18.3 | 0.490 | 0.522 | 0.334 | 0.637 | 5.29 |
-| fast, 1.14 V | 0 | 0.98 | 12.9 | 18.5 | 0.509 | 0.532 | 0.387 | 0.642 | 5.81 |
+Four resets follow, each two cycles long, with every PH2 around them drawing 4 uA out of Y2, which
+asks for d = 1. They show that RSTI clears D at once and that the decisions stay 0 until the first
+falling edge of CLK after RSTI falls.
 
-The required figures are no wrong decision, a delay under 5 ns at the slow corner, an offset below
-50 nA, Y2 within 0.45 to 0.8 V and under 6 uA at typical. All are met in the settled state. The
-transient excursion of Y2 is below 0.45 V in every row and above 0.8 V at the slow corner at 85 C.
+| RSTI | Released | Decisions held at 0 | First decision of 1 |
+|---|---|---|---|
+| 56.002 to 58.002 us | 2 ns after the CLK edge, as the decimator drives it | PH2 of 55, 56 and 57 us | PH2 of 58 us |
+| 60 to 62 us | at the CLK edge, before PH2 falls | PH2 of 59, 60 and 61 us | PH2 of 62 us |
+| 64.002 to 66.3 us | late in PH1, just before the falling edge | PH2 of 63, 64 and 65 us | PH2 of 66 us |
+| 68.002 to 70.7 us | during PH2, just after the falling edge | PH2 of 67, 68, 69 and 70 us | PH2 of 71 us |
 
-`errors` counts wrong decisions, including any decision on the ramp beyond 50 nA. `delay_ns` is
-the slowest of D and DB, rising and falling, from the PH2 fall (50%) to 90% or 10% of the supply.
+| Corner | errors | delay_ns | ph1d_margin_ns | reset_delay_ns | offset_na | small_current_na | y2_min_v | y2_max_v | y2_transient_min_v | y2_transient_max_v | idd_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 30 C | 0 | 0.96 | 7.24 | 0.49 | -1.3 | 58.5 | 0.554 | 0.588 | 0.382 | 0.721 | 5.36 |
+| slow, ss, 1.14 V, 0 C | 0 | 1.36 | 8.24 | 0.65 | -7.2 | 57.0 | 0.584 | 0.650 | 0.386 | 0.798 | 5.17 |
+| fast, ff, 1.26 V, 85 C | 0 | 0.73 | 6.24 | 0.40 | 23.0 | 58.3 | 0.513 | 0.535 | 0.401 | 0.647 | 6.50 |
+
+The comparator must make no wrong decision, settle D within 5 ns of the PH1 rise and before PH1D
+at the slow corner, keep its offset below 50 nA and Y2 within 0.45 to 0.8 V, and draw under 6 uA at
+typical. All are met in the settled state at the three corners. The transient excursion of Y2
+during the 40 ns steps falls below 0.45 V at every corner and reaches 0.798 V at the slow corner.
+
+`errors` counts wrong decisions among the 64 checks of the known cases and resets, any decision on
+the ramp that is wrong beyond 50 nA, and a D edge that comes before PH1 rises. `delay_ns` is the
+slowest of D and DB, rising and falling, from the PH1 rise (50%) to 90% or 10% of the supply, and
+`ph1d_margin_ns` is the time from the later of D and DB settled so to the PH1D rise (50%), when the
+DACs take the decision. `reset_delay_ns` runs from the RSTI rise at 56 us (50%) to D at 10%.
 `offset_na` is the midpoint of the two ramp currents around the first 1. `small_current_na` is the
-smallest measured current of the 20 nA cases. `y2_min_v` and `y2_max_v` are read at the end of
-every phase, and the transient figures are the extremes during the 40 ns steps
-(see `comparator-input-range.md`). `idd_ua` is the comparator's own supply averaged over the
-ramp, where the input is small. With -4 uA out of Y2 the comparator also supplies that current
-from VDD.
+smallest measured current of the 60 nA cases. `y2_min_v` and `y2_max_v` are read at the end of
+every phase, and the transient figures are the extremes during the 40 ns steps (see the note on
+the comparator's input range). `idd_ua` is the comparator's own supply averaged over the ramp,
+where the input is small.
 
-These figures are from the first cut, before the decision's polarity and the slave's clock changed
-(see the comparator polarity note), and were not run again. The figures come from `signoff sim` on the comparator bench with a scratch configuration that lists this block and the clock generator at the three corners, not kept in the project (with
-`--at` for the crossings). They are schematic figures without mismatch. The measurement lines of
-the bench are tested on synthetic waveforms by `make -C tests/rtl measure`.
+The figures come from `signoff sim build/loops/comparator.toml comparator --corner tt` (and slow,
+fast), with a
+configuration under `build/` that copies the library and spice tables of the sign-off
+configuration and names the bench. They are schematic figures without mismatch. The measurement
+lines of the bench are tested on synthetic waveforms by `make -C tests/rtl measure`, which also
+checks that a D edge before PH1, the first cut's polarity, a latch cleared until the rising edge
+and a latch cleared only while RSTI is high are each counted as errors.
 
 ## Limits of this cut
 
-- VBNC, PH1 and PH1B are ports without a load.
+- VBNC is a port without a load.
 - Y2 moves by up to 0.2 V for about 20 ns after an 8 uA step in 40 ns.
+- The input loop with 4 uA into Y2 has 10.4 dB of gain margin at the slow corner (see the note on
+  the loops bench).
 - The offset from mismatch was not simulated. A threshold shift of the replica against the
   amplifier moves the trip point of the gate node by the same few mV, where both followers are
   still far below threshold, so its effect on the offset should be small.
-- The bench needs `trtol=1` (see `comparator-timestep.md`).
+- The bench needs `trtol=1` (see the note on the comparator's time step).

@@ -21,6 +21,6 @@ decision ran through at the rise of PH2. PH1 never overlaps PH2, so D now change
 rises, and the clock generator's window RC was lengthened so that PH1D trails PH1 by about 8 ns
 and the decision still reaches the DACs first.
 
-`benches/comparator.sp` still expects the first cut's polarity and its D after the fall of PH2,
-so its error count and delay do not apply to this comparator. It is not a sign-off bench, and
-it stands as an open item in `signoff/pending`.
+`benches/comparator.sp` now expects this polarity and timing. It checks D after each PH1 rise,
+counts a D edge that comes before PH1 rises as a wrong decision, and times D from the PH1 rise
+(see the comparator design note).
