@@ -33,7 +33,9 @@ xbsload bs_q bs_qn clock_n bs vdd vdd 0 sg13g2_dfrbp_1
 * Run the decimator in Icarus
 vreset reset_source 0 pwl(0 0 0.3u 0 0.302u {vdd})
 ainputs [clk reset_source start_source bs] [clock_digital reset_digital start_digital bs_digital] input_bridge
-.model input_bridge adc_bridge(in_low=0.45 in_high=0.75)
+* Give the bridge one threshold: a band between in_low and in_high turns an edge into 0, x, 1,
+* which Icarus takes as two rising edges.
+.model input_bridge adc_bridge(in_low=0.6 in_high=0.6)
 adecimator [clock_digital reset_digital start_digital bs_digital]
 + [int_reset_digital dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done_digital]
 + null decimator

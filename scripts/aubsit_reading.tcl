@@ -119,6 +119,28 @@ proc aubsit::reading::from_log {path {name reading}} {
     return [parse $text $name]
 }
 
+# Read a count that ngspice's rusage prints
+proc aubsit::reading::rusage_count {path label} {
+    if {![file exists $path]} {
+        error "$label: log $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values [regexp -all -inline -line "^$label = (.*)\$" $text]
+    if {[llength $values] == 0} {
+        error "$label: no '$label = N' line in the log"
+    }
+    if {[llength $values] > 2} {
+        error "$label: the log holds more than one '$label' line"
+    }
+    set token [string trim [lindex $values 1]]
+    if {![regexp {^[0-9]+$} $token]} {
+        error "$label: '$token' is not a count"
+    }
+    return [scan $token %d]
+}
+
 # Map a reading to degrees
 proc aubsit::reading::degrees {reading} {
     require_constants

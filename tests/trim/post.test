@@ -28,7 +28,22 @@ test convert-sign {the same reading at 85 C errs low} {
     lassign [post convert_post.tcl trim_convert_ngspice.log {SIGNOFF_TEMP 85}] code output
     list $code [dict get [figures $output] error_c]
 } {0 -28.2000}
+test convert-count-high {a reading six codes above the applied decisions} {
+    lassign [post convert_post.tcl trim_convert_ngspice.log {SIGNOFF_TEMP 30}] code output
+    set figures [figures $output]
+    list $code [dict get $figures count_error] [dict get $figures newton_k] [dict get $figures time_points]
+} {0 6 98.765 31234}
+test convert-count-low {a reading four codes below the applied decisions} {
+    lassign [post convert_post.tcl convert_count_low.log {SIGNOFF_TEMP 30}] code output
+    set figures [figures $output]
+    list $code [dict get $figures count_error] [dict get $figures newton_k] [dict get $figures time_points]
+} {0 -4 123.456 4567}
 foreach {name log pattern} {
+    no-count convert_no_count.log {*no 'applied_count = N' line*}
+    broken-count convert_broken_count.log {*applied_count: -1 is outside 0 to 8191*}
+    no-iterations convert_no_iterations.log {*no 'Transient iterations = N' line*}
+    garbled-iterations convert_garbled_iterations.log {*'9.8e4' is not a count*}
+    no-points convert_no_points.log {*no 'Transient timepoints = N' line*}
     missing trim_convert_missing.log {*no 'reading = N' line*}
     garbled trim_convert_garbled.log {*is not a number*}
     over trim_convert_over.log {*outside 0 to 8191*}
