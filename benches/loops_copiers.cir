@@ -6,8 +6,8 @@
 * First integrator: ten J units for two cells
 xj1_mirror j1_mid vbpj vdd vdd sg13_lv_pmos w=160u l=2u ng=20
 xj1_cascode node1 vbpc j1_mid vdd sg13_lv_pmos w=160u l=0.5u ng=20
-xcopier1a vdd 0 node1 gate1a 0 vdd vbpj loop_rgc1_hold_y loop_rgc1_hold_x aubsit_copier
-xcopier1b vdd 0 node1 gate1b vdd 0 vbpj loop_rgc1_sample_y loop_rgc1_sample_x aubsit_copier
+xcopier1a vdd 0 node1 gate1a 0 vdd vbpj loop_rgc1_hold_y loop_rgc1_hold_x vbpc aubsit_copier
+xcopier1b vdd 0 node1 gate1b vdd 0 vbpj loop_rgc1_sample_y loop_rgc1_sample_x vbpc aubsit_copier
 vinj_rgc1_hold loop_rgc1_hold_x loop_rgc1_hold_y dc 0 ac 0
 iinj_rgc1_hold 0 loop_rgc1_hold_x dc 0 ac 0
 vinj_rgc1_sample loop_rgc1_sample_x loop_rgc1_sample_y dc 0 ac 0
@@ -20,8 +20,8 @@ cnode1 node1 0 100f
 * Second integrator: four J units for two cells
 xj2_mirror j2_mid vbpj vdd vdd sg13_lv_pmos w=64u l=2u ng=8
 xj2_cascode node2 vbpc j2_mid vdd sg13_lv_pmos w=64u l=0.5u ng=8
-xcopier2a vdd 0 node2 gate2a 0 vdd vbpj loop_rgc2_hold_y loop_rgc2_hold_x aubsit_copier
-xcopier2b vdd 0 node2 gate2b vdd 0 vbpj loop_rgc2_sample_y loop_rgc2_sample_x aubsit_copier
+xcopier2a vdd 0 node2 gate2a 0 vdd vbpj loop_rgc2_hold_y loop_rgc2_hold_x vbpc aubsit_copier
+xcopier2b vdd 0 node2 gate2b vdd 0 vbpj loop_rgc2_sample_y loop_rgc2_sample_x vbpc aubsit_copier
 vinj_rgc2_hold loop_rgc2_hold_x loop_rgc2_hold_y dc 0 ac 0
 iinj_rgc2_hold 0 loop_rgc2_hold_x dc 0 ac 0
 vinj_rgc2_sample loop_rgc2_sample_x loop_rgc2_sample_y dc 0 ac 0

@@ -34,6 +34,11 @@ xcomp vdd 0 vbpj vbpc vbnc y2 ph1 ph1b ph2 ph2b rsti d db bs aubsit_comparator
 vhold y2_hold 0 0.6
 rhold y2_load y2_hold 20k
 
+* Shorten the steps around the comparator's latches
+* The comparator's master latch can lose its decision when PH1 rises, which delays the bench's
+* first decision by cycles. A tighter truncation check and 5 ns steps make that rarer, not gone.
+.options trtol=1
+
 * Estimate wire loads
 cw1 ph1 0 60f
 cw2 ph2 0 60f
@@ -48,7 +53,8 @@ cw9 bs 0 30f
 .control
 set num_threads=1
 save v(vdd) v(ph1) v(ph2) v(ph1d) v(d) v(db) v(xint1.gate_a)
-tran 20n 13.5u
+save v(xint1.node) v(xint1.dump) v(xint2.node) v(xint2.dump)
+tran 20n 13.5u 0 5n
 * Name the windows of the steps and decisions
 let step_down_after = 4.3e-6
 let step_up_after = 8.8e-6

@@ -51,3 +51,59 @@ let steering_margin_ns = min(margin1, margin2)
 echo "steering_margin_rise_ns = $&margin1"
 echo "steering_margin_fall_ns = $&margin2"
 echo "steering_margin_ns = $&steering_margin_ns"
+
+* Time the ends of PH1 after each step
+* A dump is compared with its node at the end of PH1, the last instant of the injection window
+* before the node moves, because at the fall of PH1D the node is already halfway to cell B.
+meas tran one_end1 when v(ph1)=$&half fall=1 from=$&down_start
+meas tran one_end2 when v(ph1)=$&half fall=2 from=$&down_start
+meas tran zero_end1 when v(ph1)=$&half fall=1 from=$&up_start
+meas tran zero_end2 when v(ph1)=$&half fall=2 from=$&up_start
+
+* Compare each dump with its node there
+* A measure that fails keeps its old value, so each one starts from a value no node can take.
+let dump_worst1 = 0
+let dump_worst2 = 0
+let dump_count = 0
+foreach decision 1 0
+  if $decision = 1
+    set instants = ( one_end1 one_end2 )
+  else
+    set instants = ( zero_end1 zero_end2 )
+  end
+  foreach instant $instants
+    let sample_time = $instant - 2e-9
+    let sample_d = -10
+    meas tran sample_d find v(d) at=$&sample_time
+    if sample_d < -1
+      echo "settle: no decision at the end of PH1 at $&sample_time s"
+    else
+      if (sample_d > half) ne $decision
+        echo "settle: the decision at $&sample_time s is $&sample_d V where d = $decision was expected"
+      else
+        foreach stage 1 2
+          let sample_dump = -10
+          let sample_node = -10
+          meas tran sample_dump find v(xint{$stage}.dump) at=$&sample_time
+          meas tran sample_node find v(xint{$stage}.node) at=$&sample_time
+          if sample_dump < -1 or sample_node < -1
+            echo "settle: no dump or node voltage of int$stage at $&sample_time s"
+          else
+            let offset_mv = 1000*abs(sample_dump - sample_node)
+            echo "settle: int$stage dump offset $&offset_mv mV at $&sample_time s, d = $decision"
+            let dump_worst{$stage} = max(dump_worst{$stage}, offset_mv)
+            let dump_count = dump_count + 1
+          end
+        end
+      end
+    end
+  end
+end
+if dump_count = 8
+  let dump_offset_mv = max(dump_worst1, dump_worst2)
+  echo "dump_offset_int1_mv = $&dump_worst1"
+  echo "dump_offset_int2_mv = $&dump_worst2"
+  echo "dump_offset_mv = $&dump_offset_mv"
+else
+  echo "settle: $&dump_count of 8 dump offsets measured, so no dump offset is given"
+end

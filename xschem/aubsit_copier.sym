@@ -33,3 +33,6 @@ T {RGC_OUT} 125 36 0 1 0.2 0.2 {}
 B 5 -152.5 17.5 -147.5 22.5 {name=RGC_IN dir=in}
 L 4 -150 20 -130 20 {}
 T {RGC_IN} -125 16 0 0 0.2 0.2 {}
+B 5 -152.5 37.5 -147.5 42.5 {name=VBPC dir=in}
+L 4 -150 40 -130 40 {}
+T {VBPC} -125 36 0 0 0.2 0.2 {}

@@ -188,95 +188,166 @@ C {lab_pin.sym} 2350 800 0 0 {name=l128 lab=VBPJ}
 C {lab_pin.sym} 2650 840 0 1 {name=l129 lab=rgc_b}
 C {lab_pin.sym} 2350 820 0 0 {name=l130 lab=rgc_b}
 T {cell B, samples during PH2} 2400 740 0 0 0.18 0.18 {}
+C {lab_pin.sym} 1930 840 0 0 {name=l901 lab=VBPC}
+C {lab_pin.sym} 2350 840 0 0 {name=l902 lab=VBPC}
 C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=C1 model=cap_cmim w=51.5u l=51.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 970 0 1 {name=l131 lab=gate_a}
-C {lab_pin.sym} 400 1030 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} 400 970 0 1 {name=l1001 lab=gate_a}
+C {lab_pin.sym} 400 1030 0 1 {name=l1002 lab=VSS}
 T {4 pF: about 40 ns at 14 uA and 107 uS (fast corner), so 0.2% within 450 ns with the switch and cascode poles} 470 955 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 820 1000 0 0 {name=C2 model=cap_cmim w=51.5u l=51.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 820 970 0 1 {name=l133 lab=gate_b}
-C {lab_pin.sym} 820 1030 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 820 970 0 1 {name=l1003 lab=gate_b}
+C {lab_pin.sym} 820 1030 0 1 {name=l1004 lab=VSS}
 T {equal to cell A} 890 955 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1000 0 0 {name=MJ1 w=160u l=2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 970 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 1220 1000 0 0 {name=l136 lab=VBPJ}
-C {lab_pin.sym} 1260 1030 0 1 {name=l137 lab=j_mid}
-C {lab_pin.sym} 1260 1000 0 1 {name=l138 lab=VDD}
-T {2 J1, ten J units: 22.5 uA a cell against a peak state of 7.8 uA} 1310 955 0 0 0.18 0.18 {}
+C {lab_pin.sym} 1260 970 0 1 {name=l1005 lab=VDD}
+C {lab_pin.sym} 1220 1000 0 0 {name=l1006 lab=VBPJ}
+C {lab_pin.sym} 1260 1030 0 1 {name=l1007 lab=j_mid}
+C {lab_pin.sym} 1260 1000 0 1 {name=l1008 lab=VDD}
+T {2 J1, ten J units: 22.5 uA a cell against a peak state of 7.7 uA} 1310 955 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 1000 0 0 {name=MJ2 w=160u l=0.5u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 970 0 1 {name=l139 lab=j_mid}
-C {lab_pin.sym} 1640 1000 0 0 {name=l140 lab=VBPC}
-C {lab_pin.sym} 1680 1030 0 1 {name=l141 lab=node}
-C {lab_pin.sym} 1680 1000 0 1 {name=l142 lab=VDD}
+C {lab_pin.sym} 1680 970 0 1 {name=l1009 lab=j_mid}
+C {lab_pin.sym} 1640 1000 0 0 {name=l1010 lab=VBPC}
+C {lab_pin.sym} 1680 1030 0 1 {name=l1011 lab=node}
+C {lab_pin.sym} 1680 1000 0 1 {name=l1012 lab=VDD}
 T {cascode of the J units} 1730 955 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1000 0 0 {name=MP1 w=16u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 970 0 1 {name=l143 lab=VDD}
-C {lab_pin.sym} 2060 1000 0 0 {name=l144 lab=VPB}
-C {lab_pin.sym} 2100 1030 0 1 {name=l145 lab=dac_p_mid}
-C {lab_pin.sym} 2100 1000 0 1 {name=l146 lab=VDD}
-T {2 I_P units: DAC1 span 2 (I_P + w I_C)} 2150 955 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1000 0 0 {name=MP2 w=16u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 970 0 1 {name=l147 lab=dac_p_mid}
-C {lab_pin.sym} 2480 1000 0 0 {name=l148 lab=VPBC}
-C {lab_pin.sym} 2520 1030 0 1 {name=l149 lab=dac_p}
-C {lab_pin.sym} 2520 1000 0 1 {name=l150 lab=VDD}
-T {cascode of the I_P copy} 2570 955 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MC1 w=16u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 1 {name=l151 lab=dac_c_mid}
-C {lab_pin.sym} 380 1200 0 0 {name=l152 lab=VNC}
-C {lab_pin.sym} 420 1230 0 1 {name=l153 lab=VSS}
-C {lab_pin.sym} 420 1200 0 1 {name=l154 lab=VSS}
-T {2 w I_C units, as the I_P copy} 470 1155 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 1200 0 0 {name=MC2 w=16u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 1170 0 1 {name=l155 lab=dac_c}
-C {lab_pin.sym} 800 1200 0 0 {name=l156 lab=VNCC}
-C {lab_pin.sym} 840 1230 0 1 {name=l157 lab=dac_c_mid}
-C {lab_pin.sym} 840 1200 0 1 {name=l158 lab=VSS}
-T {cascode of the w I_C copy} 890 1155 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1200 0 0 {name=MS1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 1170 0 1 {name=l159 lab=dac_p}
-C {lab_pin.sym} 1220 1200 0 0 {name=l160 lab=inject_p_n}
-C {lab_pin.sym} 1260 1230 0 1 {name=l161 lab=node}
-C {lab_pin.sym} 1260 1200 0 1 {name=l162 lab=VDD}
-T {steers I_P in when d = 0, during PH1D} 1310 1155 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1200 0 0 {name=MS2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 1170 0 1 {name=l163 lab=dac_p}
-C {lab_pin.sym} 1640 1200 0 0 {name=l164 lab=inject_p_n}
-C {lab_pin.sym} 1680 1230 0 1 {name=l165 lab=dump}
-C {lab_pin.sym} 1680 1200 0 1 {name=l166 lab=VSS}
-T {dumps I_P otherwise} 1730 1155 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1200 0 0 {name=MS3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 1170 0 1 {name=l167 lab=node}
-C {lab_pin.sym} 2060 1200 0 0 {name=l168 lab=inject_c}
-C {lab_pin.sym} 2100 1230 0 1 {name=l169 lab=dac_c}
-C {lab_pin.sym} 2100 1200 0 1 {name=l170 lab=VSS}
-T {steers w I_C out when d = 1, during PH1D} 2150 1155 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1200 0 0 {name=MS4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 1170 0 1 {name=l171 lab=dump}
-C {lab_pin.sym} 2480 1200 0 0 {name=l172 lab=inject_c_n}
-C {lab_pin.sym} 2520 1230 0 1 {name=l173 lab=dac_c}
-C {lab_pin.sym} 2520 1200 0 1 {name=l174 lab=VSS}
-T {dumps w I_C otherwise} 2570 1155 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MD1 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1370 0 1 {name=l175 lab=dump}
-C {lab_pin.sym} 380 1400 0 0 {name=l176 lab=dump}
-C {lab_pin.sym} 420 1430 0 1 {name=l177 lab=VSS}
-C {lab_pin.sym} 420 1400 0 1 {name=l178 lab=VSS}
-T {holds the dump node near the integrator node, so a steered current's drain barely moves and kicks no bias line} 470 1355 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 1400 0 0 {name=MD2 w=16u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 1370 0 1 {name=l179 lab=VDD}
-C {lab_pin.sym} 800 1400 0 0 {name=l180 lab=VBPJ}
-C {lab_pin.sym} 840 1430 0 1 {name=l181 lab=dump}
-C {lab_pin.sym} 840 1400 0 1 {name=l182 lab=VDD}
-T {one J unit keeps the dump diode on when w I_C is dumped} 890 1355 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1400 0 0 {name=MY1 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 1370 0 1 {name=l183 lab=y_mid}
-C {lab_pin.sym} 1220 1400 0 0 {name=l184 lab=gate_b}
-C {lab_pin.sym} 1260 1430 0 1 {name=l185 lab=VSS}
-C {lab_pin.sym} 1260 1400 0 1 {name=l186 lab=VSS}
-T {output copy of cell B, a quarter of the memory: int2 coefficient 1/4} 1310 1355 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1400 0 0 {name=MY2 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 1370 0 1 {name=l187 lab=Y1}
-C {lab_pin.sym} 1640 1400 0 0 {name=l188 lab=VBNC}
-C {lab_pin.sym} 1680 1430 0 1 {name=l189 lab=y_mid}
-C {lab_pin.sym} 1680 1400 0 1 {name=l190 lab=VSS}
-T {cascode holds the copy drain near the memory drain} 1730 1355 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1000 0 0 {name=MP1A w=8u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 970 0 1 {name=l1013 lab=VDD}
+C {lab_pin.sym} 2060 1000 0 0 {name=l1014 lab=VPB}
+C {lab_pin.sym} 2100 1030 0 1 {name=l1015 lab=dac_p_mid_a}
+C {lab_pin.sym} 2100 1000 0 1 {name=l1016 lab=VDD}
+T {unit I_P copy, one of two: DAC1 span 2 (I_P + w I_C)} 2150 955 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1000 0 0 {name=MP2A w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 970 0 1 {name=l1017 lab=dac_p_mid_a}
+C {lab_pin.sym} 2480 1000 0 0 {name=l1018 lab=VPBC}
+C {lab_pin.sym} 2520 1030 0 1 {name=l1019 lab=dac_p}
+C {lab_pin.sym} 2520 1000 0 1 {name=l1020 lab=VDD}
+T {unit cascode} 2570 955 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MP1B w=8u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l1021 lab=VDD}
+C {lab_pin.sym} 380 1200 0 0 {name=l1022 lab=VPB}
+C {lab_pin.sym} 420 1230 0 1 {name=l1023 lab=dac_p_mid_b}
+C {lab_pin.sym} 420 1200 0 1 {name=l1024 lab=VDD}
+T {unit I_P copy, one of two: DAC1 span 2 (I_P + w I_C)} 470 1155 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 1200 0 0 {name=MP2B w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 1170 0 1 {name=l1025 lab=dac_p_mid_b}
+C {lab_pin.sym} 800 1200 0 0 {name=l1026 lab=VPBC}
+C {lab_pin.sym} 840 1230 0 1 {name=l1027 lab=dac_p}
+C {lab_pin.sym} 840 1200 0 1 {name=l1028 lab=VDD}
+T {unit cascode} 890 1155 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1200 0 0 {name=MC1A w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1170 0 1 {name=l1029 lab=dac_c_mid_a}
+C {lab_pin.sym} 1220 1200 0 0 {name=l1030 lab=VNC}
+C {lab_pin.sym} 1260 1230 0 1 {name=l1031 lab=VSS}
+C {lab_pin.sym} 1260 1200 0 1 {name=l1032 lab=VSS}
+T {unit w I_C copy, one of two} 1310 1155 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1200 0 0 {name=MC2A w=8u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 1170 0 1 {name=l1033 lab=dac_c}
+C {lab_pin.sym} 1640 1200 0 0 {name=l1034 lab=VNCC}
+C {lab_pin.sym} 1680 1230 0 1 {name=l1035 lab=dac_c_mid_a}
+C {lab_pin.sym} 1680 1200 0 1 {name=l1036 lab=VSS}
+T {unit cascode} 1730 1155 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1200 0 0 {name=MC1B w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 1170 0 1 {name=l1037 lab=dac_c_mid_b}
+C {lab_pin.sym} 2060 1200 0 0 {name=l1038 lab=VNC}
+C {lab_pin.sym} 2100 1230 0 1 {name=l1039 lab=VSS}
+C {lab_pin.sym} 2100 1200 0 1 {name=l1040 lab=VSS}
+T {unit w I_C copy, one of two} 2150 1155 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1200 0 0 {name=MC2B w=8u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 1170 0 1 {name=l1041 lab=dac_c}
+C {lab_pin.sym} 2480 1200 0 0 {name=l1042 lab=VNCC}
+C {lab_pin.sym} 2520 1230 0 1 {name=l1043 lab=dac_c_mid_b}
+C {lab_pin.sym} 2520 1200 0 1 {name=l1044 lab=VSS}
+T {unit cascode} 2570 1155 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=MS1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 1 {name=l1045 lab=dac_p}
+C {lab_pin.sym} 380 1400 0 0 {name=l1046 lab=inject_p_n}
+C {lab_pin.sym} 420 1430 0 1 {name=l1047 lab=node}
+C {lab_pin.sym} 420 1400 0 1 {name=l1048 lab=VDD}
+T {steers I_P in when d = 0, during PH1D} 470 1355 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 1400 0 0 {name=MS2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 1370 0 1 {name=l2001 lab=dac_p}
+C {lab_pin.sym} 800 1400 0 0 {name=l2002 lab=inject_p}
+C {lab_pin.sym} 840 1430 0 1 {name=l2003 lab=dump}
+C {lab_pin.sym} 840 1400 0 1 {name=l2004 lab=VDD}
+T {dumps I_P otherwise; a PMOS as MS1, because an NMOS with its source on a dump at the node level cannot pass I_P at the slow corner} 890 1355 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1400 0 0 {name=MS3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1370 0 1 {name=l1053 lab=node}
+C {lab_pin.sym} 1220 1400 0 0 {name=l1054 lab=inject_c}
+C {lab_pin.sym} 1260 1430 0 1 {name=l1055 lab=dac_c}
+C {lab_pin.sym} 1260 1400 0 1 {name=l1056 lab=VSS}
+T {steers w I_C out when d = 1, during PH1D} 1310 1355 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1400 0 0 {name=MS4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 1370 0 1 {name=l1057 lab=dump}
+C {lab_pin.sym} 1640 1400 0 0 {name=l1058 lab=inject_c_n}
+C {lab_pin.sym} 1680 1430 0 1 {name=l1059 lab=dac_c}
+C {lab_pin.sym} 1680 1400 0 1 {name=l1060 lab=VSS}
+T {dumps w I_C otherwise} 1730 1355 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1400 0 0 {name=MDS w=24u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 1370 0 1 {name=l1061 lab=VDD}
+C {lab_pin.sym} 2060 1400 0 0 {name=l1062 lab=VBPJ}
+C {lab_pin.sym} 2100 1430 0 1 {name=l1063 lab=dump_mid}
+C {lab_pin.sym} 2100 1400 0 1 {name=l1064 lab=VDD}
+T {one and a half J units into the dump: 2 w I_C is at most 1.25 J at 0 C and the top code} 2150 1355 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1400 0 0 {name=MDC w=24u l=0.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 1370 0 1 {name=l1065 lab=dump_mid}
+C {lab_pin.sym} 2480 1400 0 0 {name=l1066 lab=VBPC}
+C {lab_pin.sym} 2520 1430 0 1 {name=l1067 lab=dump}
+C {lab_pin.sym} 2520 1400 0 1 {name=l1068 lab=VDD}
+T {cascode, so no swinging drain sits on VBPJ} 2570 1355 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MDA w=0.5u l=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 1 {name=l1069 lab=dump_sense}
+C {lab_pin.sym} 380 1600 0 0 {name=l1070 lab=dump}
+C {lab_pin.sym} 420 1630 0 1 {name=l1071 lab=VSS}
+C {lab_pin.sym} 420 1600 0 1 {name=l1072 lab=VSS}
+T {sense pair at the memory current density, so it runs at about 0.5 uA at the node level at every corner} 470 1555 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 1600 0 0 {name=MDB w=0.5u l=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 1570 0 1 {name=l1073 lab=dump_drive}
+C {lab_pin.sym} 800 1600 0 0 {name=l1074 lab=node}
+C {lab_pin.sym} 840 1630 0 1 {name=l1075 lab=VSS}
+C {lab_pin.sym} 840 1600 0 1 {name=l1076 lab=VSS}
+T {other half of the sense pair, on the integrator node} 890 1555 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1600 0 0 {name=MDM1 w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 1570 0 1 {name=l1077 lab=VDD}
+C {lab_pin.sym} 1220 1600 0 0 {name=l1078 lab=dump_sense}
+C {lab_pin.sym} 1260 1630 0 1 {name=l1079 lab=dump_sense}
+C {lab_pin.sym} 1260 1600 0 1 {name=l1080 lab=VDD}
+T {mirror load, small so its pole sits well above the loop bandwidth} 1310 1555 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 1600 0 0 {name=MDM2 w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 1570 0 1 {name=l1081 lab=VDD}
+C {lab_pin.sym} 1640 1600 0 0 {name=l1082 lab=dump_sense}
+C {lab_pin.sym} 1680 1630 0 1 {name=l1083 lab=dump_drive}
+C {lab_pin.sym} 1680 1600 0 1 {name=l1084 lab=VDD}
+T {mirror load} 1730 1555 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1600 0 0 {name=MDO w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 1570 0 1 {name=l1085 lab=dump}
+C {lab_pin.sym} 2060 1600 0 0 {name=l1086 lab=dump_drive}
+C {lab_pin.sym} 2100 1630 0 1 {name=l1087 lab=VSS}
+C {lab_pin.sym} 2100 1600 0 1 {name=l1088 lab=VSS}
+T {sinks what the dump does not source, 1 to 12 uA; W/L 0.5 keeps its gate, the sense pair's drain, above 0.45 V, where the pair stays saturated at the fast corner} 2150 1555 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 1600 0 0 {name=CD model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 1570 0 1 {name=l1089 lab=dump_drive}
+C {lab_pin.sym} 2500 1630 0 1 {name=l1090 lab=dump}
+T {Miller capacitor, 490 fF: about 1 MHz of loop bandwidth, so the dump reaches the node within the phase but does not follow the node's jump at each phase start, whose kick on VNCC through the DAC cascodes moved J} 2570 1555 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=MY1 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l1091 lab=y_mid}
+C {lab_pin.sym} 380 1800 0 0 {name=l1092 lab=gate_b}
+C {lab_pin.sym} 420 1830 0 1 {name=l1093 lab=VSS}
+C {lab_pin.sym} 420 1800 0 1 {name=l1094 lab=VSS}
+T {output copy of cell B, a quarter of the memory: int2 coefficient 1/4} 470 1755 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 1800 0 0 {name=MY2 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 1770 0 1 {name=l1095 lab=Y1}
+C {lab_pin.sym} 800 1800 0 0 {name=l1096 lab=VBNC}
+C {lab_pin.sym} 840 1830 0 1 {name=l1097 lab=y_mid}
+C {lab_pin.sym} 840 1800 0 1 {name=l1098 lab=VSS}
+T {cascode holds the copy drain near the memory drain, 3.7 to 7.6 uA} 890 1755 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=MIPIP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l2011 lab=VDD}
+C {lab_pin.sym} 380 2400 0 0 {name=l2012 lab=inject_p_n}
+C {lab_pin.sym} 420 2430 0 1 {name=l2013 lab=inject_p}
+C {lab_pin.sym} 420 2400 0 1 {name=l2014 lab=VDD}
+T {inverter for the PMOS dump switch, logic at minimum length} 470 2355 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 2400 0 0 {name=MIPIN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 2370 0 1 {name=l2015 lab=inject_p}
+C {lab_pin.sym} 800 2400 0 0 {name=l2016 lab=inject_p_n}
+C {lab_pin.sym} 840 2430 0 1 {name=l2017 lab=VSS}
+C {lab_pin.sym} 840 2400 0 1 {name=l2018 lab=VSS}

@@ -220,143 +220,190 @@ C {lab_pin.sym} 2350 1000 0 0 {name=l152 lab=VBPJ}
 C {lab_pin.sym} 2650 1040 0 1 {name=l153 lab=rgc_b}
 C {lab_pin.sym} 2350 1020 0 0 {name=l154 lab=rgc_b}
 T {cell B, samples during PH2} 2400 940 0 0 0.18 0.18 {}
+C {lab_pin.sym} 1930 1040 0 0 {name=l901 lab=VBPC}
+C {lab_pin.sym} 2350 1040 0 0 {name=l902 lab=VBPC}
 C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=C1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 1 {name=l155 lab=gate_a}
-C {lab_pin.sym} 400 1230 0 1 {name=l156 lab=VSS}
+C {lab_pin.sym} 400 1170 0 1 {name=l1001 lab=gate_a}
+C {lab_pin.sym} 400 1230 0 1 {name=l1002 lab=VSS}
 T {2 pF: 30 ns at the lowest memory current, fast corner; noise here is shaped by the first integrator} 470 1155 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 820 1200 0 0 {name=C2 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 1 {name=l157 lab=gate_b}
-C {lab_pin.sym} 820 1230 0 1 {name=l158 lab=VSS}
+C {lab_pin.sym} 820 1170 0 1 {name=l1003 lab=gate_b}
+C {lab_pin.sym} 820 1230 0 1 {name=l1004 lab=VSS}
 T {equal to cell A} 890 1155 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1200 0 0 {name=MJ1 w=64u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 1170 0 1 {name=l159 lab=VDD}
-C {lab_pin.sym} 1220 1200 0 0 {name=l160 lab=VBPJ}
-C {lab_pin.sym} 1260 1230 0 1 {name=l161 lab=j_mid}
-C {lab_pin.sym} 1260 1200 0 1 {name=l162 lab=VDD}
+C {lab_pin.sym} 1260 1170 0 1 {name=l1005 lab=VDD}
+C {lab_pin.sym} 1220 1200 0 0 {name=l1006 lab=VBPJ}
+C {lab_pin.sym} 1260 1230 0 1 {name=l1007 lab=j_mid}
+C {lab_pin.sym} 1260 1200 0 1 {name=l1008 lab=VDD}
 T {2 J2, four J units: 9 uA a cell against a peak state of 3.2 uA} 1310 1155 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 1200 0 0 {name=MJ2 w=64u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 1170 0 1 {name=l163 lab=j_mid}
-C {lab_pin.sym} 1640 1200 0 0 {name=l164 lab=VBPC}
-C {lab_pin.sym} 1680 1230 0 1 {name=l165 lab=node}
-C {lab_pin.sym} 1680 1200 0 1 {name=l166 lab=VDD}
+C {lab_pin.sym} 1680 1170 0 1 {name=l1009 lab=j_mid}
+C {lab_pin.sym} 1640 1200 0 0 {name=l1010 lab=VBPC}
+C {lab_pin.sym} 1680 1230 0 1 {name=l1011 lab=node}
+C {lab_pin.sym} 1680 1200 0 1 {name=l1012 lab=VDD}
 T {cascode of the J units} 1730 1155 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1200 0 0 {name=MP1 w=8u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 1170 0 1 {name=l167 lab=VDD}
-C {lab_pin.sym} 2060 1200 0 0 {name=l168 lab=VPB}
-C {lab_pin.sym} 2100 1230 0 1 {name=l169 lab=dac_p_mid}
-C {lab_pin.sym} 2100 1200 0 1 {name=l170 lab=VDD}
-T {1 I_P units: DAC2 span I_P + w I_C, twice the first integrator's copy gain} 2150 1155 0 0 0.18 0.18 {}
+C {lab_pin.sym} 2100 1170 0 1 {name=l1013 lab=VDD}
+C {lab_pin.sym} 2060 1200 0 0 {name=l1014 lab=VPB}
+C {lab_pin.sym} 2100 1230 0 1 {name=l1015 lab=dac_p_mid}
+C {lab_pin.sym} 2100 1200 0 1 {name=l1016 lab=VDD}
+T {one I_P unit: DAC2 span I_P + w I_C, half of DAC1} 2150 1155 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1200 0 0 {name=MP2 w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 1170 0 1 {name=l171 lab=dac_p_mid}
-C {lab_pin.sym} 2480 1200 0 0 {name=l172 lab=VPBC}
-C {lab_pin.sym} 2520 1230 0 1 {name=l173 lab=dac_p}
-C {lab_pin.sym} 2520 1200 0 1 {name=l174 lab=VDD}
-T {cascode of the I_P copy} 2570 1155 0 0 0.18 0.18 {}
+C {lab_pin.sym} 2520 1170 0 1 {name=l1017 lab=dac_p_mid}
+C {lab_pin.sym} 2480 1200 0 0 {name=l1018 lab=VPBC}
+C {lab_pin.sym} 2520 1230 0 1 {name=l1019 lab=dac_p}
+C {lab_pin.sym} 2520 1200 0 1 {name=l1020 lab=VDD}
+T {unit cascode} 2570 1155 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=MC1 w=8u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1370 0 1 {name=l175 lab=dac_c_mid}
-C {lab_pin.sym} 380 1400 0 0 {name=l176 lab=VNC}
-C {lab_pin.sym} 420 1430 0 1 {name=l177 lab=VSS}
-C {lab_pin.sym} 420 1400 0 1 {name=l178 lab=VSS}
-T {1 w I_C units, as the I_P copy} 470 1355 0 0 0.18 0.18 {}
+C {lab_pin.sym} 420 1370 0 1 {name=l1021 lab=dac_c_mid}
+C {lab_pin.sym} 380 1400 0 0 {name=l1022 lab=VNC}
+C {lab_pin.sym} 420 1430 0 1 {name=l1023 lab=VSS}
+C {lab_pin.sym} 420 1400 0 1 {name=l1024 lab=VSS}
+T {one w I_C unit} 470 1355 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 1400 0 0 {name=MC2 w=8u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 1370 0 1 {name=l179 lab=dac_c}
-C {lab_pin.sym} 800 1400 0 0 {name=l180 lab=VNCC}
-C {lab_pin.sym} 840 1430 0 1 {name=l181 lab=dac_c_mid}
-C {lab_pin.sym} 840 1400 0 1 {name=l182 lab=VSS}
-T {cascode of the w I_C copy} 890 1355 0 0 0.18 0.18 {}
+C {lab_pin.sym} 840 1370 0 1 {name=l1025 lab=dac_c}
+C {lab_pin.sym} 800 1400 0 0 {name=l1026 lab=VNCC}
+C {lab_pin.sym} 840 1430 0 1 {name=l1027 lab=dac_c_mid}
+C {lab_pin.sym} 840 1400 0 1 {name=l1028 lab=VSS}
+T {unit cascode} 890 1355 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1400 0 0 {name=MS1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 1370 0 1 {name=l183 lab=dac_p}
-C {lab_pin.sym} 1220 1400 0 0 {name=l184 lab=inject_p_n}
-C {lab_pin.sym} 1260 1430 0 1 {name=l185 lab=node}
-C {lab_pin.sym} 1260 1400 0 1 {name=l186 lab=VDD}
+C {lab_pin.sym} 1260 1370 0 1 {name=l1029 lab=dac_p}
+C {lab_pin.sym} 1220 1400 0 0 {name=l1030 lab=inject_p_n}
+C {lab_pin.sym} 1260 1430 0 1 {name=l1031 lab=node}
+C {lab_pin.sym} 1260 1400 0 1 {name=l1032 lab=VDD}
 T {steers I_P in when d = 0, during PH1D} 1310 1355 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1400 0 0 {name=MS2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 1370 0 1 {name=l187 lab=dac_p}
-C {lab_pin.sym} 1640 1400 0 0 {name=l188 lab=inject_p_n}
-C {lab_pin.sym} 1680 1430 0 1 {name=l189 lab=dump}
-C {lab_pin.sym} 1680 1400 0 1 {name=l190 lab=VSS}
-T {dumps I_P otherwise} 1730 1355 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 1400 0 0 {name=MS2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 1370 0 1 {name=l2001 lab=dac_p}
+C {lab_pin.sym} 1640 1400 0 0 {name=l2002 lab=inject_p}
+C {lab_pin.sym} 1680 1430 0 1 {name=l2003 lab=dump}
+C {lab_pin.sym} 1680 1400 0 1 {name=l2004 lab=VDD}
+T {dumps I_P otherwise; a PMOS as MS1, because an NMOS with its source on a dump at the node level cannot pass I_P at the slow corner} 1730 1355 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1400 0 0 {name=MS3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 1370 0 1 {name=l191 lab=node}
-C {lab_pin.sym} 2060 1400 0 0 {name=l192 lab=inject_c}
-C {lab_pin.sym} 2100 1430 0 1 {name=l193 lab=dac_c}
-C {lab_pin.sym} 2100 1400 0 1 {name=l194 lab=VSS}
+C {lab_pin.sym} 2100 1370 0 1 {name=l1037 lab=node}
+C {lab_pin.sym} 2060 1400 0 0 {name=l1038 lab=inject_c}
+C {lab_pin.sym} 2100 1430 0 1 {name=l1039 lab=dac_c}
+C {lab_pin.sym} 2100 1400 0 1 {name=l1040 lab=VSS}
 T {steers w I_C out when d = 1, during PH1D} 2150 1355 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1400 0 0 {name=MS4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 1370 0 1 {name=l195 lab=dump}
-C {lab_pin.sym} 2480 1400 0 0 {name=l196 lab=inject_c_n}
-C {lab_pin.sym} 2520 1430 0 1 {name=l197 lab=dac_c}
-C {lab_pin.sym} 2520 1400 0 1 {name=l198 lab=VSS}
+C {lab_pin.sym} 2520 1370 0 1 {name=l1041 lab=dump}
+C {lab_pin.sym} 2480 1400 0 0 {name=l1042 lab=inject_c_n}
+C {lab_pin.sym} 2520 1430 0 1 {name=l1043 lab=dac_c}
+C {lab_pin.sym} 2520 1400 0 1 {name=l1044 lab=VSS}
 T {dumps w I_C otherwise} 2570 1355 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MD1 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1570 0 1 {name=l199 lab=dump}
-C {lab_pin.sym} 380 1600 0 0 {name=l200 lab=dump}
-C {lab_pin.sym} 420 1630 0 1 {name=l201 lab=VSS}
-C {lab_pin.sym} 420 1600 0 1 {name=l202 lab=VSS}
-T {holds the dump node near the integrator node, so a steered current's drain barely moves and kicks no bias line} 470 1555 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 1600 0 0 {name=MD2 w=16u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 840 1570 0 1 {name=l203 lab=VDD}
-C {lab_pin.sym} 800 1600 0 0 {name=l204 lab=VBPJ}
-C {lab_pin.sym} 840 1630 0 1 {name=l205 lab=dump}
-C {lab_pin.sym} 840 1600 0 1 {name=l206 lab=VDD}
-T {one J unit keeps the dump diode on when w I_C is dumped} 890 1555 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1600 0 0 {name=MY1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 1570 0 1 {name=l207 lab=node}
-C {lab_pin.sym} 1220 1600 0 0 {name=l208 lab=inject_y}
-C {lab_pin.sym} 1260 1630 0 1 {name=l209 lab=Y1}
-C {lab_pin.sym} 1260 1600 0 1 {name=l210 lab=VSS}
-T {steers the first integrator's copy in during PH1D} 1310 1555 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1600 0 0 {name=MY2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 1570 0 1 {name=l211 lab=dump}
-C {lab_pin.sym} 1640 1600 0 0 {name=l212 lab=inject_y_n}
-C {lab_pin.sym} 1680 1630 0 1 {name=l213 lab=Y1}
-C {lab_pin.sym} 1680 1600 0 1 {name=l214 lab=VSS}
-T {dumps it otherwise} 1730 1555 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1600 0 0 {name=MK1 w=20u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 1570 0 1 {name=l215 lab=VDD}
-C {lab_pin.sym} 2060 1600 0 0 {name=l216 lab=VBPJ}
-C {lab_pin.sym} 2100 1630 0 1 {name=l217 lab=k_mid}
-C {lab_pin.sym} 2100 1600 0 1 {name=l218 lab=VDD}
-T {J1/4 from 1.25 J units takes the bias out of the copy} 2150 1555 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1600 0 0 {name=MK2 w=20u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 1570 0 1 {name=l219 lab=k_mid}
-C {lab_pin.sym} 2480 1600 0 0 {name=l220 lab=VBPC}
-C {lab_pin.sym} 2520 1630 0 1 {name=l221 lab=k_out}
-C {lab_pin.sym} 2520 1600 0 1 {name=l222 lab=VDD}
-T {cascode} 2570 1555 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=MK3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 1 {name=l223 lab=k_out}
-C {lab_pin.sym} 380 1800 0 0 {name=l224 lab=inject_y_n}
-C {lab_pin.sym} 420 1830 0 1 {name=l225 lab=node}
-C {lab_pin.sym} 420 1800 0 1 {name=l226 lab=VDD}
-T {steers it in with the copy} 470 1755 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 1800 0 0 {name=MK4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 840 1770 0 1 {name=l227 lab=k_out}
-C {lab_pin.sym} 800 1800 0 0 {name=l228 lab=inject_y_n}
-C {lab_pin.sym} 840 1830 0 1 {name=l229 lab=dump}
-C {lab_pin.sym} 840 1800 0 1 {name=l230 lab=VSS}
-T {dumps it otherwise} 890 1755 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1800 0 0 {name=MZ1 w=4u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 1770 0 1 {name=l231 lab=z_mid}
-C {lab_pin.sym} 1220 1800 0 0 {name=l232 lab=gate_a}
-C {lab_pin.sym} 1260 1830 0 1 {name=l233 lab=VSS}
-C {lab_pin.sym} 1260 1800 0 1 {name=l234 lab=VSS}
-T {output copy of cell A, equal to the memory, for the comparator} 1310 1755 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1800 0 0 {name=MZ2 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 1770 0 1 {name=l235 lab=Y2}
-C {lab_pin.sym} 1640 1800 0 0 {name=l236 lab=VBNC}
-C {lab_pin.sym} 1680 1830 0 1 {name=l237 lab=z_mid}
-C {lab_pin.sym} 1680 1800 0 1 {name=l238 lab=VSS}
-T {cascode holds the copy drain near the memory drain} 1730 1755 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1800 0 0 {name=MZ3 w=32u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2100 1770 0 1 {name=l239 lab=VDD}
-C {lab_pin.sym} 2060 1800 0 0 {name=l240 lab=VBPJ}
-C {lab_pin.sym} 2100 1830 0 1 {name=l241 lab=z_p}
-C {lab_pin.sym} 2100 1800 0 1 {name=l242 lab=VDD}
-T {J2 from two J units takes the bias out of the copy} 2150 1755 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1800 0 0 {name=MZ4 w=32u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 1770 0 1 {name=l243 lab=z_p}
-C {lab_pin.sym} 2480 1800 0 0 {name=l244 lab=VBPC}
-C {lab_pin.sym} 2520 1830 0 1 {name=l245 lab=Y2}
-C {lab_pin.sym} 2520 1800 0 1 {name=l246 lab=VDD}
-T {cascode} 2570 1755 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MY1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 1 {name=l1045 lab=node}
+C {lab_pin.sym} 380 1600 0 0 {name=l1046 lab=inject_y}
+C {lab_pin.sym} 420 1630 0 1 {name=l1047 lab=Y1}
+C {lab_pin.sym} 420 1600 0 1 {name=l1048 lab=VSS}
+T {steers the first integrator's copy in during PH1D} 470 1555 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 1600 0 0 {name=MY2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 1570 0 1 {name=l1049 lab=dump}
+C {lab_pin.sym} 800 1600 0 0 {name=l1050 lab=inject_y_n}
+C {lab_pin.sym} 840 1630 0 1 {name=l1051 lab=Y1}
+C {lab_pin.sym} 840 1600 0 1 {name=l1052 lab=VSS}
+T {dumps it otherwise} 890 1555 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1600 0 0 {name=MK1 w=20u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 1570 0 1 {name=l1053 lab=VDD}
+C {lab_pin.sym} 1220 1600 0 0 {name=l1054 lab=VBPJ}
+C {lab_pin.sym} 1260 1630 0 1 {name=l1055 lab=k_mid}
+C {lab_pin.sym} 1260 1600 0 1 {name=l1056 lab=VDD}
+T {J1/4 from 1.25 J units takes the bias out of the copy} 1310 1555 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 1600 0 0 {name=MK2 w=20u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 1570 0 1 {name=l1057 lab=k_mid}
+C {lab_pin.sym} 1640 1600 0 0 {name=l1058 lab=VBPC}
+C {lab_pin.sym} 1680 1630 0 1 {name=l1059 lab=k_out}
+C {lab_pin.sym} 1680 1600 0 1 {name=l1060 lab=VDD}
+T {cascode} 1730 1555 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1600 0 0 {name=MK3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 1570 0 1 {name=l1061 lab=k_out}
+C {lab_pin.sym} 2060 1600 0 0 {name=l1062 lab=inject_y_n}
+C {lab_pin.sym} 2100 1630 0 1 {name=l1063 lab=node}
+C {lab_pin.sym} 2100 1600 0 1 {name=l1064 lab=VDD}
+T {steers it in with the copy} 2150 1555 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1600 0 0 {name=MK4 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 1570 0 1 {name=l2021 lab=k_out}
+C {lab_pin.sym} 2480 1600 0 0 {name=l2022 lab=inject_y}
+C {lab_pin.sym} 2520 1630 0 1 {name=l2023 lab=dump}
+C {lab_pin.sym} 2520 1600 0 1 {name=l2024 lab=VDD}
+T {dumps it otherwise, a PMOS as MK3 for the same reason as MS2} 2570 1555 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=MDS w=20u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l1069 lab=VDD}
+C {lab_pin.sym} 380 1800 0 0 {name=l1070 lab=VBPJ}
+C {lab_pin.sym} 420 1830 0 1 {name=l1071 lab=dump_mid}
+C {lab_pin.sym} 420 1800 0 1 {name=l1072 lab=VDD}
+T {1.25 J units into the dump: w I_C and the copy's net a1/4 need at most 1.05 J} 470 1755 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 1800 0 0 {name=MDC w=20u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 840 1770 0 1 {name=l1073 lab=dump_mid}
+C {lab_pin.sym} 800 1800 0 0 {name=l1074 lab=VBPC}
+C {lab_pin.sym} 840 1830 0 1 {name=l1075 lab=dump}
+C {lab_pin.sym} 840 1800 0 1 {name=l1076 lab=VDD}
+T {cascode, so no swinging drain sits on VBPJ} 890 1755 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1800 0 0 {name=MDA w=0.5u l=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1770 0 1 {name=l1077 lab=dump_sense}
+C {lab_pin.sym} 1220 1800 0 0 {name=l1078 lab=dump}
+C {lab_pin.sym} 1260 1830 0 1 {name=l1079 lab=VSS}
+C {lab_pin.sym} 1260 1800 0 1 {name=l1080 lab=VSS}
+T {sense pair at the memory current density, about 0.5 uA at the node level at every corner} 1310 1755 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1800 0 0 {name=MDB w=0.5u l=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 1770 0 1 {name=l1081 lab=dump_drive}
+C {lab_pin.sym} 1640 1800 0 0 {name=l1082 lab=node}
+C {lab_pin.sym} 1680 1830 0 1 {name=l1083 lab=VSS}
+C {lab_pin.sym} 1680 1800 0 1 {name=l1084 lab=VSS}
+T {other half of the sense pair, on the integrator node} 1730 1755 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 1800 0 0 {name=MDM1 w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 1770 0 1 {name=l1085 lab=VDD}
+C {lab_pin.sym} 2060 1800 0 0 {name=l1086 lab=dump_sense}
+C {lab_pin.sym} 2100 1830 0 1 {name=l1087 lab=dump_sense}
+C {lab_pin.sym} 2100 1800 0 1 {name=l1088 lab=VDD}
+T {mirror load, small so its pole sits well above the loop bandwidth} 2150 1755 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1800 0 0 {name=MDM2 w=0.5u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 1770 0 1 {name=l1089 lab=VDD}
+C {lab_pin.sym} 2480 1800 0 0 {name=l1090 lab=dump_sense}
+C {lab_pin.sym} 2520 1830 0 1 {name=l1091 lab=dump_drive}
+C {lab_pin.sym} 2520 1800 0 1 {name=l1092 lab=VDD}
+T {mirror load} 2570 1755 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=MDO w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1970 0 1 {name=l1093 lab=dump}
+C {lab_pin.sym} 380 2000 0 0 {name=l1094 lab=dump_drive}
+C {lab_pin.sym} 420 2030 0 1 {name=l1095 lab=VSS}
+C {lab_pin.sym} 420 2000 0 1 {name=l1096 lab=VSS}
+T {sinks what the dump does not source, 1 to 12 uA; W/L 0.5 keeps its gate, the sense pair's drain, above 0.45 V, where the pair stays saturated at the fast corner} 470 1955 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 820 2000 0 0 {name=CD model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 820 1970 0 1 {name=l1097 lab=dump_drive}
+C {lab_pin.sym} 820 2030 0 1 {name=l1098 lab=dump}
+T {Miller capacitor, 490 fF: about 1 MHz of loop bandwidth, so the dump reaches the node within the phase but does not follow the node's jump at each phase start, whose kick on VNCC through the DAC cascodes moved J} 890 1955 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 2000 0 0 {name=MZ1 w=2u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1970 0 1 {name=l1099 lab=z_mid}
+C {lab_pin.sym} 1220 2000 0 0 {name=l1100 lab=gate_a}
+C {lab_pin.sym} 1260 2030 0 1 {name=l1101 lab=VSS}
+C {lab_pin.sym} 1260 2000 0 1 {name=l1102 lab=VSS}
+T {output copy of cell A at half the memory, for the comparator, which needs only its sign} 1310 1955 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 2000 0 0 {name=MZ2 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 1970 0 1 {name=l1103 lab=Y2}
+C {lab_pin.sym} 1640 2000 0 0 {name=l1104 lab=VBNC}
+C {lab_pin.sym} 1680 2030 0 1 {name=l1105 lab=z_mid}
+C {lab_pin.sym} 1680 2000 0 1 {name=l1106 lab=VSS}
+T {cascode holds the copy drain near the memory drain, 2.9 to 6.1 uA} 1730 1955 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 2000 0 0 {name=MZ3 w=16u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 1970 0 1 {name=l1107 lab=VDD}
+C {lab_pin.sym} 2060 2000 0 0 {name=l1108 lab=VBPJ}
+C {lab_pin.sym} 2100 2030 0 1 {name=l1109 lab=z_p}
+C {lab_pin.sym} 2100 2000 0 1 {name=l1110 lab=VDD}
+T {J2/2 from one J unit takes the bias out of the copy} 2150 1955 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 2000 0 0 {name=MZ4 w=16u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 1970 0 1 {name=l1111 lab=z_p}
+C {lab_pin.sym} 2480 2000 0 0 {name=l1112 lab=VBPC}
+C {lab_pin.sym} 2520 2030 0 1 {name=l1113 lab=Y2}
+C {lab_pin.sym} 2520 2000 0 1 {name=l1114 lab=VDD}
+T {cascode} 2570 1955 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=MIPIP w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l2011 lab=VDD}
+C {lab_pin.sym} 380 2400 0 0 {name=l2012 lab=inject_p_n}
+C {lab_pin.sym} 420 2430 0 1 {name=l2013 lab=inject_p}
+C {lab_pin.sym} 420 2400 0 1 {name=l2014 lab=VDD}
+T {inverter for the PMOS dump switch, logic at minimum length} 470 2355 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 2400 0 0 {name=MIPIN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 2370 0 1 {name=l2015 lab=inject_p}
+C {lab_pin.sym} 800 2400 0 0 {name=l2016 lab=inject_p_n}
+C {lab_pin.sym} 840 2430 0 1 {name=l2017 lab=VSS}
+C {lab_pin.sym} 840 2400 0 1 {name=l2018 lab=VSS}
