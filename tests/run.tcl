@@ -9,6 +9,7 @@ set suites {
     measurements {make -s -C tests/rtl measure}
     trim         {tclsh tests/trim/all.tcl}
     settle       {tclsh tests/settle/settle_test.tcl}
+    peaks        {tclsh tests/settle/peak_test.tcl}
     margins      {tclsh tests/margins/margins_test.tcl}
     loops        {tclsh tests/loops/loops_test.tcl}
 }

@@ -2,6 +2,9 @@
 
 source [file join [file dirname [file normalize [info script]]] .. .. scripts peak_states.tcl]
 
+set passed 0
+set failed 0
+
 proc expect_close {label value expected tolerance} {
     global passed failed
     if {abs($value - $expected) <= $tolerance} {
@@ -66,3 +69,6 @@ puts "peak states: garbled input"
 expect_error garbled_mu {aubsit::peaks::run abc 0.25 0.5 16}
 expect_error no_cycles {aubsit::peaks::run 0.5 0.25 0.5 0}
 expect_error reversed_range {aubsit::peaks::sweep 0.52 0.40 24 0.25 0.5 128}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
