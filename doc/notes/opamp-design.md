@@ -36,7 +36,7 @@ IBN is the one port added to the five of the plan. In `aubsit_ptat` a long PMOS 
 
 ## Results
 
-From `loops_refs` (loop gain) and `refs_op` (input error), schematic, at each corner's own supply.
+From `loops_refs` (loop gain, a deck since merged into the loops bench) and `refs_op` (input error), schematic, at each corner's own supply.
 
 | Case | PTAT input error | vber input error | PTAT loop DC gain | PTAT DC PSRR |
 |---|---|---|---|---|

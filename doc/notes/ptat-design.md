@@ -39,7 +39,7 @@ VPBC, each copy its own instance. A 1/8 copy is w=1u l=2u with a w=1u l=1u casco
 
 ## Results
 
-Schematic, from `refs_op`, `startup` and `loops_refs` (`signoff sim` with the three reference
+Schematic, from `refs_op`, `startup` and `loops_refs`, a deck since merged into the loops bench (`signoff sim` with the three reference
 cells), each corner at its own supply. The start-up time runs from the start of the ramp until
 I_P, w*I_C and J stay within 1% of their final values, measured on copies.
 
@@ -69,9 +69,9 @@ about 0.3 s a conversion, which does not pay for an untrimmed spread larger by t
 ## Loop measurement
 
 The loop runs only through nets inside the block, and the block holds no ideal element, so
-`loops_refs.sp` breaks it at AC around RO. A 1 F capacitor in series with -RO in parallel with RO
+the loops bench breaks it at AC around RO. A 1 F capacitor in series with -RO in parallel with RO
 cancels it at AC, and vinj in series with a copy of RO closes the loop again. RO is measured first
 by 1 A of AC at 1 Hz, where the gate load draws nothing, so that no path bypasses vinj. The double
 injection and the margins are then those of `benches/loop_margin.ctl`. `tclsh
 tests/loops/loops_test.tcl` runs the same break and loop body on loops of resistors, capacitors
-and controlled sources with known margins (14 checks).
+and controlled sources with known margins.
