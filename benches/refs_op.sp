@@ -49,31 +49,56 @@ icascode_low cascode_low 0 2u
 xcascode_high vdd vbnc cascode_high 0 sg13_lv_nmos w=4u l=0.5u ng=1
 icascode_high cascode_high 0 25u
 
-* Start the operating point near the solution, give the nodes of the switch tree a 1 TOhm path, and
-* go to source stepping at once, since gmin stepping fails on these blocks and costs seconds a point.
+* Start the operating point near the solution, give every node a 1 TOhm path, and go to source
+* stepping at once, since gmin stepping fails on these blocks and costs seconds a point.
 .option rshunt=1e12 gminsteps=0
-.nodeset v(vpb)=0.76 v(vpbc)=0.54 v(xptat.a)=0.62 v(xptat.b)=0.62 v(xptat.startb)={vdd} v(xptat.start)=0
-.nodeset v(xvber.e3)=0.64 v(xvber.sense)=0.64 v(xvber.drive)=0.75 v(vnc)=0.3 v(vncc)=0.5
-.nodeset v(vbpj)=0.75 v(vbpc)=0.63 v(vbnc)=0.72 v(xbias.vs)=0.38 v(xbias.jm)={vdd-0.16} v(xbias.jm2)={vdd-0.16}
-.nodeset v(xbias.nt)=0.27 v(xbias.ntm)=0.21 v(xbias.ntm2)=0.23 v(xbias.ncm)=0.22 v(xbias.nbm)=0.21
-.nodeset v(cascode_low)=0.42 v(cascode_high)=0.3
-* Guess the taps and the tree near VBE3, so that most codes converge by Newton iteration alone
-.nodeset v(xvber.t0)=0.688 v(xvber.t1)=0.687 v(xvber.t2)=0.686 v(xvber.t3)=0.684 v(xvber.t4)=0.683 v(xvber.t5)=0.681 v(xvber.t6)=0.680 v(xvber.t7)=0.679
-.nodeset v(xvber.t8)=0.677 v(xvber.t9)=0.676 v(xvber.t10)=0.674 v(xvber.t11)=0.673 v(xvber.t12)=0.671 v(xvber.t13)=0.670 v(xvber.t14)=0.669 v(xvber.t15)=0.667
-.nodeset v(xvber.t16)=0.666 v(xvber.t17)=0.664 v(xvber.t18)=0.663 v(xvber.t19)=0.661 v(xvber.t20)=0.660 v(xvber.t21)=0.659 v(xvber.t22)=0.657 v(xvber.t23)=0.656
-.nodeset v(xvber.t24)=0.654 v(xvber.t25)=0.653 v(xvber.t26)=0.652 v(xvber.t27)=0.650 v(xvber.t28)=0.649 v(xvber.t29)=0.647 v(xvber.t30)=0.646 v(xvber.t31)=0.644
-.nodeset v(xvber.t32)=0.643 v(xvber.t33)=0.642 v(xvber.t34)=0.640 v(xvber.t35)=0.639 v(xvber.t36)=0.637 v(xvber.t37)=0.636 v(xvber.t38)=0.634 v(xvber.t39)=0.633
-.nodeset v(xvber.t40)=0.632 v(xvber.t41)=0.630 v(xvber.t42)=0.629 v(xvber.t43)=0.627 v(xvber.t44)=0.626 v(xvber.t45)=0.625 v(xvber.t46)=0.623 v(xvber.t47)=0.622
-.nodeset v(xvber.t48)=0.620 v(xvber.t49)=0.619 v(xvber.t50)=0.617 v(xvber.t51)=0.616 v(xvber.t52)=0.615 v(xvber.t53)=0.613 v(xvber.t54)=0.612 v(xvber.t55)=0.610
-.nodeset v(xvber.t56)=0.609 v(xvber.t57)=0.607 v(xvber.t58)=0.606 v(xvber.t59)=0.605 v(xvber.t60)=0.603 v(xvber.t61)=0.602 v(xvber.t62)=0.600 v(xvber.t63)=0.599
-.nodeset v(xvber.s1_0)=0.64 v(xvber.s1_1)=0.64 v(xvber.s1_2)=0.64 v(xvber.s1_3)=0.64 v(xvber.s1_4)=0.64 v(xvber.s1_5)=0.64 v(xvber.s1_6)=0.64 v(xvber.s1_7)=0.64
-.nodeset v(xvber.s1_8)=0.64 v(xvber.s1_9)=0.64 v(xvber.s1_10)=0.64 v(xvber.s1_11)=0.64 v(xvber.s1_12)=0.64 v(xvber.s1_13)=0.64 v(xvber.s1_14)=0.64 v(xvber.s1_15)=0.64
-.nodeset v(xvber.s1_16)=0.64 v(xvber.s1_17)=0.64 v(xvber.s1_18)=0.64 v(xvber.s1_19)=0.64 v(xvber.s1_20)=0.64 v(xvber.s1_21)=0.64 v(xvber.s1_22)=0.64 v(xvber.s1_23)=0.64
-.nodeset v(xvber.s1_24)=0.64 v(xvber.s1_25)=0.64 v(xvber.s1_26)=0.64 v(xvber.s1_27)=0.64 v(xvber.s1_28)=0.64 v(xvber.s1_29)=0.64 v(xvber.s1_30)=0.64 v(xvber.s1_31)=0.64
-.nodeset v(xvber.s2_0)=0.64 v(xvber.s2_1)=0.64 v(xvber.s2_2)=0.64 v(xvber.s2_3)=0.64 v(xvber.s2_4)=0.64 v(xvber.s2_5)=0.64 v(xvber.s2_6)=0.64 v(xvber.s2_7)=0.64
-.nodeset v(xvber.s2_8)=0.64 v(xvber.s2_9)=0.64 v(xvber.s2_10)=0.64 v(xvber.s2_11)=0.64 v(xvber.s2_12)=0.64 v(xvber.s2_13)=0.64 v(xvber.s2_14)=0.64 v(xvber.s2_15)=0.64
-.nodeset v(xvber.s3_0)=0.64 v(xvber.s3_1)=0.64 v(xvber.s3_2)=0.64 v(xvber.s3_3)=0.64 v(xvber.s3_4)=0.64 v(xvber.s3_5)=0.64 v(xvber.s3_6)=0.64 v(xvber.s3_7)=0.64
-.nodeset v(xvber.s4_0)=0.64 v(xvber.s4_1)=0.64 v(xvber.s4_2)=0.64 v(xvber.s4_3)=0.64 v(xvber.s5_0)=0.64 v(xvber.s5_1)=0.64
+* Guess each node from the supply, which tells the three corners apart. Each guess is the parabola
+* through the solutions at code 32 at the slow, typical and fast corners. Fixed guesses made the
+* slow corner fall back on source stepping at every point.
+* Guess the PTAT core
+.nodeset v(vpb)={0.762+1.879*(vdd-1.2)+1.39*(vdd-1.2)**2}
+.nodeset v(vpbc)={0.513+1.384*(vdd-1.2)+3.07*(vdd-1.2)**2}
+.nodeset v(xptat.a)={0.624-1.110*(vdd-1.2)-5.15*(vdd-1.2)**2}
+.nodeset v(xptat.b)={0.624-1.111*(vdd-1.2)-5.15*(vdd-1.2)**2} v(xptat.start)=0
+.nodeset v(xptat.startb)={1.200+0.997*(vdd-1.2)-0.05*(vdd-1.2)**2}
+* Guess the bias block and the cascode loads
+.nodeset v(cascode_high)={0.327+0.186*(vdd-1.2)+0.80*(vdd-1.2)**2}
+.nodeset v(cascode_low)={0.455+0.425*(vdd-1.2)+2.03*(vdd-1.2)**2}
+.nodeset v(vbnc)={0.749-0.922*(vdd-1.2)-0.32*(vdd-1.2)**2}
+.nodeset v(vbpc)={0.583+1.760*(vdd-1.2)+2.13*(vdd-1.2)**2}
+.nodeset v(vbpj)={0.749+1.987*(vdd-1.2)+2.09*(vdd-1.2)**2}
+.nodeset v(xbias.jm)={1.005+0.697*(vdd-1.2)-0.41*(vdd-1.2)**2}
+.nodeset v(xbias.jm2)={1.005+0.659*(vdd-1.2)-0.46*(vdd-1.2)**2}
+.nodeset v(xbias.ncm)={0.197+0.338*(vdd-1.2)+1.37*(vdd-1.2)**2}
+.nodeset v(xbias.nt)={0.273-0.553*(vdd-1.2)-0.02*(vdd-1.2)**2}
+.nodeset v(xbias.ntm)={0.195-0.098*(vdd-1.2)-2.17*(vdd-1.2)**2}
+.nodeset v(xbias.ntm2)={0.212+0.187*(vdd-1.2)+0.20*(vdd-1.2)**2}
+.nodeset v(xbias.vs)={0.387+0.237*(vdd-1.2)+1.14*(vdd-1.2)**2}
+* Guess the vber loop, its output and the fine reference
+.nodeset v(vnc)={0.295-0.773*(vdd-1.2)-1.74*(vdd-1.2)**2}
+.nodeset v(vncc)={0.473-0.588*(vdd-1.2)-0.55*(vdd-1.2)**2}
+.nodeset v(xvber.cl0)={0.948-0.027*(vdd-1.2)-1.19*(vdd-1.2)**2}
+.nodeset v(xvber.cl1)={0.948-0.027*(vdd-1.2)-1.19*(vdd-1.2)**2}
+.nodeset v(xvber.cpc)={0.963+0.292*(vdd-1.2)-0.17*(vdd-1.2)**2}
+.nodeset v(xvber.cpf)={0.972+0.417*(vdd-1.2)+0.83*(vdd-1.2)**2}
+.nodeset v(xvber.cpo)={0.970+0.350*(vdd-1.2)+0.01*(vdd-1.2)**2}
+.nodeset v(xvber.drive)={0.699-1.806*(vdd-1.2)-4.74*(vdd-1.2)**2}
+.nodeset v(xvber.e3)={0.643-1.064*(vdd-1.2)-4.92*(vdd-1.2)**2}
+.nodeset v(xvber.ls0)={0.400-1.287*(vdd-1.2)-4.30*(vdd-1.2)**2}
+.nodeset v(xvber.ls1)={0.421-1.238*(vdd-1.2)-4.11*(vdd-1.2)**2}
+.nodeset v(xvber.nr)={0.305-0.758*(vdd-1.2)-1.89*(vdd-1.2)**2}
+.nodeset v(xvber.nrc)={0.588-1.877*(vdd-1.2)-4.54*(vdd-1.2)**2}
+.nodeset v(xvber.nxm)={0.308-0.653*(vdd-1.2)-1.72*(vdd-1.2)**2}
+.nodeset v(xvber.pf)={0.737+2.472*(vdd-1.2)+4.22*(vdd-1.2)**2}
+.nodeset v(xvber.sense)={0.643-1.062*(vdd-1.2)-4.92*(vdd-1.2)**2}
+* Guess the taps near their mid-code levels and the tree near VBE3
+.nodeset v(xvber.t0)=0.690 v(xvber.t1)=0.684 v(xvber.t2)=0.678 v(xvber.t3)=0.672 v(xvber.t4)=0.666
+.nodeset v(xvber.t5)=0.660 v(xvber.t6)=0.655 v(xvber.t7)=0.649 v(xvber.t8)=0.643 v(xvber.t9)=0.637
+.nodeset v(xvber.t10)=0.632 v(xvber.t11)=0.626 v(xvber.t12)=0.621 v(xvber.t13)=0.615
+.nodeset v(xvber.t14)=0.610 v(xvber.t15)=0.604 v(xvber.s1_0)=0.64 v(xvber.s1_1)=0.64
+.nodeset v(xvber.s1_2)=0.64 v(xvber.s1_3)=0.64 v(xvber.s1_4)=0.64 v(xvber.s1_5)=0.64
+.nodeset v(xvber.s1_6)=0.64 v(xvber.s1_7)=0.64 v(xvber.s2_0)=0.64 v(xvber.s2_1)=0.64
+.nodeset v(xvber.s2_2)=0.64 v(xvber.s2_3)=0.64 v(xvber.s3_0)=0.64 v(xvber.s3_1)=0.64
 
 .control
 set num_threads=1
