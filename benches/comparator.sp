@@ -91,7 +91,9 @@ cdb db 0 100f
 xbsff bsq bsqn clk bs vdd vdd 0 sg13g2_dfrbp_1
 cbs bs 0 20f
 
-.options method=gear reltol=1e-4 trtol=1
+* Step gmin again, which the sign-off options turn off for the PTAT core: this bench has no core,
+* and its operating point fails by source stepping alone.
+.options method=gear reltol=1e-4 trtol=1 gminsteps=1
 .control
 set num_threads=1
 save v(vdd) v(d) v(db) v(ph1) v(ph1d) v(rsti) v(y2) i(vy2) i(vddc)

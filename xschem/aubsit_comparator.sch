@@ -55,11 +55,11 @@ C {lab_pin.sym} 1320 -570 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 -600 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {replica of MA at a quarter of its current density ratio} 1280 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 -600 0 0 {name=MPTKA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 -570 0 0 {name=l29 sig_type=std_logic lab=take}
+C {lab_pin.sym} 1840 -570 0 0 {name=l29 sig_type=std_logic lab=takec}
 C {lab_pin.sym} 1800 -600 0 0 {name=l30 sig_type=std_logic lab=VBPJ}
 C {lab_pin.sym} 1840 -630 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1840 -600 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {a quarter of J, the replica load} 1800 -550 0 0 0.2 0.2 {}
+T {a quarter of J, the replica load; cascoded below so that its drain stays still} 1800 -550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -380 0 0 {name=MNTR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -410 0 0 {name=l37 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 240 -380 0 0 {name=l38 sig_type=std_logic lab=PH2B}
@@ -138,12 +138,6 @@ C {lab_pin.sym} 1540 -160 0 0 {name=l90 sig_type=std_logic lab=PH2}
 C {lab_pin.sym} 1580 -190 0 0 {name=l91 sig_type=std_logic lab=masterf}
 C {lab_pin.sym} 1580 -160 0 0 {name=l92 sig_type=std_logic lab=VDD}
 T {near minimum size, low charge injection into the latch node} 1540 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 -160 0 0 {name=MNTS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 -190 0 0 {name=l93 sig_type=std_logic lab=slave}
-C {lab_pin.sym} 1800 -160 0 0 {name=l94 sig_type=std_logic lab=PH1}
-C {lab_pin.sym} 1840 -130 0 0 {name=l95 sig_type=std_logic lab=masterb}
-C {lab_pin.sym} 1840 -160 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {slave gate on PH1, which never overlaps PH2, so a new decision cannot race through the master} 1800 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 0 {name=MNS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 30 0 0 {name=l101 sig_type=std_logic lab=slaveb}
 C {lab_pin.sym} 240 60 0 0 {name=l102 sig_type=std_logic lab=slave}
@@ -255,9 +249,33 @@ C {lab_pin.sym} -20 -160 0 0 {name=l66 sig_type=std_logic lab=PH2B}
 C {lab_pin.sym} 20 -190 0 0 {name=l67 sig_type=std_logic lab=decision}
 C {lab_pin.sym} 20 -160 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {near minimum size, low charge injection into the latch node} -20 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=MPTS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 90 0 0 {name=l97 sig_type=std_logic lab=slave}
-C {lab_pin.sym} -20 60 0 0 {name=l98 sig_type=std_logic lab=PH1B}
-C {lab_pin.sym} 20 30 0 0 {name=l99 sig_type=std_logic lab=masterb}
-C {lab_pin.sym} 20 60 0 0 {name=l100 sig_type=std_logic lab=VDD}
-T {near minimum size, low charge injection into the latch node} -20 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -600 0 0 {name=MPTKC l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -570 0 0 {name=l25 sig_type=std_logic lab=take}
+C {lab_pin.sym} 2060 -600 0 0 {name=l26 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 2100 -630 0 0 {name=l27 sig_type=std_logic lab=takec}
+C {lab_pin.sym} 2100 -600 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {cascode of the quarter J, a quarter of J's cascode; take swings at every decision} 2060 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 720 0 0 {name=MPSI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 690 0 0 {name=l925 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 720 0 0 {name=l926 sig_type=std_logic lab=master}
+C {lab_pin.sym} 1580 750 0 0 {name=l927 sig_type=std_logic lab=slavep}
+C {lab_pin.sym} 1580 720 0 0 {name=l928 sig_type=std_logic lab=VDD}
+T {clocked inverter into the slave, gate on the master so no charge flows back; twice the NMOS width} 1540 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 720 0 0 {name=MPSC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 690 0 0 {name=l929 sig_type=std_logic lab=slavep}
+C {lab_pin.sym} 1800 720 0 0 {name=l930 sig_type=std_logic lab=PH1B}
+C {lab_pin.sym} 1840 750 0 0 {name=l931 sig_type=std_logic lab=slave}
+C {lab_pin.sym} 1840 720 0 0 {name=l932 sig_type=std_logic lab=VDD}
+T {clock device beside the output, twice the NMOS width; drives the 4 um output PMOS in under 1 ns} 1800 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 720 0 0 {name=MNSC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 690 0 0 {name=l933 sig_type=std_logic lab=slave}
+C {lab_pin.sym} 2060 720 0 0 {name=l934 sig_type=std_logic lab=PH1}
+C {lab_pin.sym} 2100 750 0 0 {name=l935 sig_type=std_logic lab=slaven}
+C {lab_pin.sym} 2100 720 0 0 {name=l936 sig_type=std_logic lab=VSS}
+T {clock device beside the output; overdrives the slave keeper of 0.15 um} 2060 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 720 0 0 {name=MNSI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2360 690 0 0 {name=l937 sig_type=std_logic lab=slaven}
+C {lab_pin.sym} 2320 720 0 0 {name=l938 sig_type=std_logic lab=master}
+C {lab_pin.sym} 2360 750 0 0 {name=l939 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2360 720 0 0 {name=l940 sig_type=std_logic lab=VSS}
+T {input device next to the rail; 0.5 um writes the slave in under 1 ns} 2320 770 0 0 0.2 0.2 {}

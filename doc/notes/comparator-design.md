@@ -2,8 +2,8 @@
 
 `aubsit_comparator` reads int2's output current at Y2 during PH2 and latches its sign at the end
 of PH2. D is 1 when int2 sinks current from Y2 (current out of the comparator's input), and it
-changes just after PH1 rises, so the DACs see it before PH1D. It has 41 transistors and draws
-about 5.4 uA.
+changes just after PH1 rises, so the DACs see it before PH1D. It has 44 transistors and draws
+about 5.3 uA.
 
 ## Design
 
@@ -20,12 +20,18 @@ Between the two conducting regions the gate node crosses a dead zone of about tw
 a rate that the input current sets. The decision stage is a replica of the amplifier (NMOS 0.5 um
 by 8 um with a quarter of J from VBPJ), whose output `take` is high when the gate node is low, so
 it trips when the gate node equals Y2. At that point both followers are off, so the threshold sits
-near zero input current without a reference.
+near zero input current without a reference. The quarter J (4 um by 2 um) has its own cascode on
+VBPC (4 um by 0.5 um, a quarter of J's cascode), so the swing of `take` stays off the quarter J's
+drain (see the note on the quarter J's kick on VBPJ).
 
 The decision is the NOR of `take` and `hold`, so it is 1 for current out of Y2. It passes a master
 latch, transparent while PH2 is high and closed through a transmission gate while PH2 is low, and a
 slave latch, transparent while PH1 is high and closed while PH1 is low. The master therefore takes
-the decision at the end of PH2, and the slave passes it on when PH1 rises. The output NOR forces D
+the decision at the end of PH2, and the slave passes it on when PH1 rises. The slave is written by
+a clocked inverter whose input gates sit on the master node, so no charge flows from the slave back
+into the master when PH1 rises (see the note on the master losing its decision). The master and the
+slave close their loops through transmission gates and the reset latch through a long weak keeper,
+so each regenerates onto full logic levels and holds statically. The output NOR forces D
 low while RSTI is high. The `hold` latch is transparent while PH2 is low and samples RSTI when PH2
 rises, at the falling edge of CLK. While it holds a 1 the decision is 0, so the latch stays cleared
 until the first falling edge of CLK after RSTI falls, and the first decision that the DACs apply
@@ -53,9 +59,9 @@ inverted.
 
 | Item | Value |
 |---|---|
-| Devices on VBPJ | one sg13_lv_pmos w=16u l=2u ng=2 (J, one unit of the bias block) and one w=4u l=2u (a quarter of J) |
-| Device on VBPC | one sg13_lv_pmos w=16u l=0.5u ng=2 (cascode of J) |
-| Load on PH1, PH1B, PH2 and PH2B | gates of transmission gates, 0.15 to 0.6 um wide |
+| Devices on VBPJ | one sg13_lv_pmos w=16u l=2u ng=2 (J, one unit of the bias block) and one w=4u l=2u (a quarter of J), both cascoded |
+| Devices on VBPC | one sg13_lv_pmos w=16u l=0.5u ng=2 (cascode of J) and one w=4u l=0.5u (cascode of the quarter J) |
+| Load on PH1, PH1B, PH2 and PH2B | gates of transmission gates, 0.15 to 0.6 um wide, and on PH1 and PH1B the clocked inverter's 0.5 um NMOS and 1 um PMOS |
 | Load on RSTI | one transmission gate (0.3 um and 0.6 um) and one NOR input (1 um and 4 um) |
 | D and DB drive | NOR of 1 um NMOS and 4 um PMOS, inverter of 1 um and 2 um, tested with 100 fF each |
 | BS drive | inverter of 0.5 um and 1 um, tested with a flip-flop D pin and 20 fF |
@@ -70,7 +76,7 @@ opposite extreme (4 uA of the other sign) during PH1 where it can, so the compar
 the far side of its dead zone. Cases of +4 uA, -4 uA, +60 nA and -60 nA alternate the decision
 every cycle, and each is checked just after the next PH1 rise and again just before the CLK edge
 after it. The small cases lie beyond the 50 nA that the offset may take, since the offset reaches
-23 nA at the fast corner. A slow ramp from +100 to -100 nA gives the offset.
+28 nA at the fast corner. A slow ramp from +100 to -100 nA gives the offset.
 
 Four resets follow, each two cycles long, with every PH2 around them drawing 4 uA out of Y2, which
 asks for d = 1. They show that RSTI clears D at once and that the decisions stay 0 until the first
@@ -85,9 +91,9 @@ falling edge of CLK after RSTI falls.
 
 | Corner | errors | delay_ns | ph1d_margin_ns | reset_delay_ns | offset_na | small_current_na | y2_min_v | y2_max_v | y2_transient_min_v | y2_transient_max_v | idd_ua |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 30 C | 0 | 0.96 | 7.24 | 0.49 | -1.3 | 58.5 | 0.554 | 0.588 | 0.382 | 0.721 | 5.36 |
-| slow, ss, 1.14 V, 0 C | 0 | 1.36 | 8.24 | 0.65 | -7.2 | 57.0 | 0.584 | 0.650 | 0.386 | 0.798 | 5.17 |
-| fast, ff, 1.26 V, 85 C | 0 | 0.73 | 6.24 | 0.40 | 23.0 | 58.3 | 0.513 | 0.535 | 0.401 | 0.647 | 6.50 |
+| tt, 1.2 V, 30 C | 0 | 0.99 | 7.22 | 0.49 | -1.3 | 58.5 | 0.554 | 0.588 | 0.382 | 0.721 | 5.33 |
+| slow, ss, 1.14 V, 0 C | 0 | 1.37 | 8.23 | 0.65 | -6.9 | 57.0 | 0.584 | 0.650 | 0.386 | 0.798 | 5.14 |
+| fast, ff, 1.26 V, 85 C | 0 | 0.76 | 6.21 | 0.40 | 27.9 | 58.3 | 0.513 | 0.535 | 0.401 | 0.647 | 6.26 |
 
 The comparator must make no wrong decision, settle D within 5 ns of the PH1 rise and before PH1D
 at the slow corner, keep its offset below 50 nA and Y2 within 0.45 to 0.8 V, and draw under 6 uA at
@@ -105,13 +111,33 @@ every phase, and the transient figures are the extremes during the 40 ns steps (
 the comparator's input range). `idd_ua` is the comparator's own supply averaged over the ramp,
 where the input is small.
 
-The figures come from `signoff sim build/loops/comparator.toml comparator --corner tt` (and slow,
-fast), with a
-configuration under `build/` that copies the library and spice tables of the sign-off
-configuration and names the bench. They are schematic figures without mismatch. The measurement
+The figures come from `signoff sim build/comp/comparator.toml comparator --corner tt` (and slow,
+fast), with a configuration under `build/` that copies the library and spice tables of the
+sign-off configuration and names the bench. The bench sets `gminsteps=1` itself, since its
+operating point fails without gmin stepping (see the note on the comparator bench's operating
+point). They are schematic figures without mismatch. The measurement
 lines of the bench are tested on synthetic waveforms by `make -C tests/rtl measure`, which also
 checks that a D edge before PH1, the first cut's polarity, a latch cleared until the rising edge
 and a latch cleared only while RSTI is high are each counted as errors.
+
+## In the settle bench
+
+The settle bench forces d = 1 from the first free cycle after the reset, at 3.5 us, and d = 0 from
+9 us. With the clocked-inverter slave the first d = 1 came in the intended cycle in every run that
+finished, with D rising about 14 ns after PH2 fell. The figures come from the schematic, with
+`signoff sim signoff/aubsit.toml settle --corner tt --at vdd=1.19,1.2,1.21` and `--corner
+slow,fast`.
+
+| Run | First D rise | steering_margin_ns | error_pct |
+|---|---|---|---|
+| tt, 1.19 V | 3.5159 us | 7.79 | 0.051 |
+| tt, 1.20 V | 3.5159 us | 7.78 | 0.051 |
+| tt, 1.21 V | 3.5158 us | 7.77 | 0.050 |
+| fast, 1.26 V | 3.5127 us | 6.64 | 0.244 |
+| slow, 1.14 V | no figure | no figure | no figure |
+
+The slow run stopped with "timestep too small" at 9.017 us in the PTAT core's bipolar `xq1_0`,
+just as D fell for the step up, so it gave no figure. Its decision at 3.5 us was not read.
 
 ## Limits of this cut
 
@@ -123,3 +149,7 @@ and a latch cleared only while RSTI is high are each counted as errors.
   amplifier moves the trip point of the gate node by the same few mV, where both followers are
   still far below threshold, so its effect on the offset should be small.
 - The bench needs `trtol=1` (see the note on the comparator's time step).
+- The quarter J still switches between saturation and zero current at every decision, so its
+  cascode takes only about a third off its kick on VBPJ (see the note on the quarter J's kick on
+  VBPJ). J's own cascode, whose drain is the gate node, moves VBPC by some 31 mV on the bench's
+  stand-in.

@@ -1,0 +1,21 @@
+# Comparator bench: no operating point without gmin stepping
+
+## What failed
+
+With the sign-off configuration's solver options, which skip gmin stepping (`gminsteps=0`) so
+that the PTAT core finds its operating point at the slow corner, the comparator bench's first
+`op` failed at typical. Source stepping failed, the transient operating point stopped with
+"timestep too small", and every node read nan. The previous schematic failed in the same way, so
+the cause lies in the bench and the options, not in the comparator.
+
+## Cause
+
+The comparator bench holds no PTAT core. Its bias stand-in (current sources into the bias block's
+reference devices) and the latches need gmin stepping to converge. Setting `gminsteps=10` in the
+deck did not help, since ngspice then uses the old spice3 gmin stepping, which failed as well.
+
+## Fix
+
+The bench's own `.options` line sets `gminsteps=1`, which selects ngspice's default dynamic gmin
+stepping again. The operating point then converges at typical, slow and fast
+(`signoff sim build/comp/comparator.toml comparator --corner tt`, and slow, fast).
