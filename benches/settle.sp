@@ -34,9 +34,7 @@ xcomp vdd 0 vbpj vbpc vbnc y2 ph1 ph1b ph2 ph2b rsti d db bs aubsit_comparator
 vhold y2_hold 0 0.6
 rhold y2_load y2_hold 20k
 
-* Shorten the steps around the comparator's latches
-* The comparator's master latch can lose its decision when PH1 rises, which delays the bench's
-* first decision by cycles. A tighter truncation check and 5 ns steps make that rarer, not gone.
+* Shorten the steps, so that the settling error is read from a finely sampled gate voltage
 .options trtol=1
 
 * Estimate wire loads

@@ -19,9 +19,9 @@ only in the integrators. The comparator block itself is not part of this work.
 
 ## Fix
 
-The bench uses `.options trtol=1` and `tran 20n 13.5u 0 5n`, which costs between one and seven
-CPU minutes a run on this machine. That does not remove the flip, which sits in the comparator.
-A run whose steering margin reads -992 ns must be read as a run with another state sequence. The
-dump measurement checks the decision at each instant it reads and gives no figure when the decision
-is not the expected one. For the design work the same deck was also run with the comparator's
-outputs left open and D and DB driven from sources through 1 kOhm with the intended pattern.
+The comparator's slave is now written through a clocked inverter whose inputs are gates on the
+master, so no charge flows back into the master when PH1 rises (see the note on the comparator's
+master hold). With that comparator the bench's first d = 1 came in the intended cycle in all four
+runs that completed, at typical at 1.19 V, 1.2 V and 1.21 V and at the fast corner. The dump
+measurement still checks the decision at each instant it reads and gives no figure when the
+decision is not the expected one.
