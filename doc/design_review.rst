@@ -84,3 +84,172 @@ test or run that covers it. Rows whose run is not built yet say so, and their ro
      - costs margin
      - DC PSRR above 60 dB for the PTAT op-amp, and every copy of I_P and I_C is cascoded.
      - ``supply_shift`` at every corner, and the loops bench prints the PTAT op-amp's DC PSRR.
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was then run bench by bench and read against the plan. Each finding has
+its failing case as it was measured on that cut, the fix that the design now carries and the test
+or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - F1
+     - The dump diode of the first integrator was fed by one J unit but had to take 2 w I_C, so it
+       went off when d = 0. The dump node fell to 0.135 V against 0.31 V for d = 1 while the
+       integrator node sat near 0.46 V, and the steered drains swung 0.17 V on every decision.
+     - blocks
+     - Each dump is held at its integrator node by a slow follower with a cascoded standing current
+       of 1.5 J units in int1 and 1.25 in int2, which covers 2 w I_C at 0 C and the top code. In the
+       settle bench the dumps stay within 7.2 mV of their nodes at typical and 11.3 mV at fast.
+     - The own row ``dump_offset_mv`` on the settle bench, at most 50 mV at every corner.
+   * - F2
+     - A full-scale step moved VBPJ by 0.7 mV and VNC drifted by 0.15 mV over the next
+       microsecond, so the first integrator missed its settling limit (1.06% down, 0.35% up at
+       typical).
+     - blocks
+     - The copiers' RGC loads, the dump sources and the comparator's quarter-J device are cascoded,
+       and the bias block's copies no longer hang on VNCC or VPBC. Settling is 0.051% at typical
+       and 0.244% at fast. J1 still moves by more than 0.02% of S1 at the end of the phase, which
+       stands open in ``signoff/pending``.
+     - ``settling`` on the settle bench at every corner.
+   * - F3
+     - A conversion took about 20 CPU minutes at typical. The 64-tap trim tree held 46% of the
+       device-evaluation time, and a looser truncation tolerance ended in "timestep too small".
+     - blocks CI
+     - The trim has two levels in 76 devices with its decoding. The usual truncation tolerance is
+       restored in decks that hold the decimator, which cut the time points by more than half. No
+       conversion completes yet, so the cost of one is not measured.
+     - The own row ``newton_k`` on the convert bench, at most 100 thousand Newton iterations at
+       every corner, and the CPU time of each ``make typ`` conversion in the README.
+   * - F4
+     - The conversion at typical and 30 C read 4.6 C low. The bridge into the decimator had a band
+       between two thresholds, so each clock edge reached the decimator as two rising edges and
+       it counted half a conversion twice. The decisions that the DACs applied also gave a density
+       1.3% below the design constants'.
+     - blocks
+     - The bridge switches at one threshold. The convert bench weighs the decisions that the DACs
+       apply at the ends of PH1 after the release, as the decimator should, and prints the
+       difference from the reading. The convert bench also prints DAC1's injected currents at the
+       sampling instants and the density that they predict. No conversion completes yet, so the
+       1.3% density error is not yet explained.
+     - The own row ``count_error`` on the convert bench, 0 at every corner, and ``function_typ``.
+   * - F5
+     - At the slow corner the operating point of the whole sensor failed at an npn13G2 of the PTAT
+       core, and at typical and 0 C the conversion stopped at 15 us.
+     - blocks
+     - The simulator skips gmin stepping and gives every node 1 TOhm to ground, and source stepping
+       then finds the operating point at every corner. Transients still stop with "timestep too
+       small", which stands open.
+     - ``function_corners`` and ``startup``.
+   * - F6
+     - The decimator restarted on every rising edge while ``start`` was high, so a held start never
+       finished.
+     - blocks
+     - A four-phase handshake on ``start`` and ``done``.
+     - The decimator tests in ``tests/rtl`` with a held start, a start during a conversion and
+       two back-to-back conversions.
+   * - F7
+     - The README gave figures that a rerun of the same design did not reproduce.
+     - minor
+     - Every figure in the README names the run that made it and comes from the last run.
+     - The README's results table.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan raised four cases, each checked against the plan and the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Verdict
+     - Fix in the design
+     - Test or run that covers it
+   * - B1
+     - The noise budget left out the copier that holds while the other samples. Its memory
+       transistor and J source are sampled too, which doubles the stored noise and takes about
+       3 dB off the SNDR.
+     - holds
+     - The noise of each sample is taken from ``.noise`` on the sampling copier with the holding
+       copier and DAC1 connected, and both samples of a clock are added.
+     - Not built yet. The noise bench and ``sndr`` stand in ``signoff/pending``.
+   * - B2
+     - Trimmed accuracy at 1.14 V and 0 C, and at 1.26 V and 85 C, was held only by
+       ``function_corners`` at 16 C, where the vber mirror has least headroom at the lowest tap.
+     - holds
+     - The trim bench converts after trim at both crossings, and its taps run visits codes 0 and
+       63 at 0 C and 1.14 V.
+     - Not built yet. The own row ``error_crossings`` stands in ``signoff/pending``.
+   * - B3
+     - The release of RSTI and the sampling of BS raced with the closing of the comparator latch,
+       so the decimator and the DACs could take different first decisions.
+     - holds
+     - PH1 is high while CLK is high. The decimator reads BS on the falling edge of CLK, while the
+       latch holds, and the latch stays cleared until the first falling edge after the release.
+     - The own row ``count_error`` and the comparator bench.
+   * - B4
+     - A held start never finished, or ``done`` lasted one cycle.
+     - holds
+     - The four-phase handshake of F6.
+     - The decimator tests.
+
+Review of the revised plan
+--------------------------
+
+The parts of the plan changed after the first cut were read once more against the requirements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - V1
+     - CI holds 62 conversions, which at 4 CPU minutes each exceed what two cores give in CI's
+       120 minutes.
+     - blocks CI
+     - At most 3 CPU minutes a conversion, and faults aimed at short benches only.
+     - The own row ``newton_k`` and CI's time in the README.
+   * - V2
+     - With ``done`` held until a new start, a controller on CLK took the previous reading on the
+       edge that accepted its start and stayed one reading late.
+     - blocks
+     - ``done`` falls at the first edge that samples ``start`` low, and DOUT stays valid until
+       the next accepted start.
+     - The decimator test with two back-to-back conversions by a controller on CLK.
+   * - V3
+     - The noise figure counted one of the two samples that the first integrator stores each
+       clock, about 3 dB too optimistic.
+     - blocks
+     - The per-clock noise is about four times one copier's power, each sample below about
+       0.7e-3 of S1.
+     - Not built yet. The noise bench and ``sndr`` stand in ``signoff/pending``.
+   * - V4
+     - Three fine legs of 1, 2 and 4 steps give seven steps, not the eight that a coarse tap
+       holds, and the errors at a coarse transition add to more than 0.1 of a step.
+     - costs margin
+     - Four coarse bits select one of 16 taps, each four fine steps apart, and two fine bits add
+       legs of one and two steps, so a tap equals the legs' three steps plus one. The coarse
+       transitions err by about 0.24 of a step at 3 sigma on 20 samples, against 0.1, which stands
+       open.
+     - ``trim_step`` and ``trim_step_mismatch``, and the step at every code transition in the
+       vber note.
+   * - V5
+     - Four and 32 units for Q1 and Q2 spread the untrimmed error beyond the trim range.
+     - blocks on the mismatch set
+     - Q1 and Q2 stay at 8 and 64 units, each its own instance.
+     - ``trim_cover_mismatch``.

@@ -8,9 +8,10 @@ a conversion into a 13-bit reading D, and a fixed line T = A D + B maps it to de
 trim at 30 C chooses the code.
 
 Each integrator is a pair of second-generation current copiers with regulated-cascode memory
-transistors on one shared node. This release is a first cut: every analog block is a transistor
-schematic, nothing is laid out, and the results below show where the design stands against the
-specification.
+transistors on one shared node. Every analog block is a transistor schematic and nothing is laid
+out yet. The results below show where the design stands against the specification. The main open
+item is that no conversion of the whole sensor completes in ngspice yet: each stops with
+"timestep too small" within its first 72 us, so every row that needs a reading stands open.
 
 ```
    +------+ VPB VPBC   +------+ VNC VNCC        CLK
@@ -48,42 +49,48 @@ The decimator runs beside it and reaches it through kit standard cells.
 | Decimator port | Direction | Function |
 |---|---|---|
 | clk, rst_n | in | CLK and an asynchronous reset |
-| start | in | a one-cycle pulse begins a conversion |
+| start | in | a low-to-high change while idle begins a conversion; a held start or a start during a conversion starts nothing |
 | bs | in | BS, taken at the falling edge |
 | int_reset | out | RSTI through a kit buffer |
-| dout[12:0], done | out | the reading, saturating at 8191, and its valid flag |
+| dout[12:0], done | out | the reading, saturating at 8191, and its valid flag; done falls at the first clock edge that samples start low, and dout holds until the next accepted start |
 
 ## Results
 
-The table holds the state of this first cut. Every figure comes from the schematics with junction
-areas and estimated wire loads, none from an extracted layout or a model, and names the run that
-made it. `signoff/pending` lists each row that is not met, with its reason.
+Every figure below comes from the schematics with junction areas and estimated wire loads, none
+from an extracted layout or a model, and names the run that made it. `signoff/pending` lists each
+row that is not met, with its reason.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| function_typ | within 2.5 C at 0, 30, 85 C, typical | -11.7 C at 85 C (reading 3993); at 0 and 30 C the conversion stops with "timestep too small" at 8.6 and 9.5 us of its 134 us | `signoff run` (convert bench) |
-| function_corners | within 16 C at each corner | not measured: the conversion stops at 9.5 us at typical and 59.5 us at fast, and the slow operating point fails | `signoff run` (convert bench) |
-| supply_current | at most 150 uA, typical | not measured at 30 C, where the conversion stops; 146 uA over the conversion that completed at 85 C | `signoff run` (convert bench) |
-| supply_shift | at most 1.0 C | not measured, as above | supply bench |
-| error, trim_cover | as the specification | not measured: the trim bench fails with its first conversion | `make trim` |
-| trim_step | at most 0.5 C | 0.424 to 0.440 C from the trim bench's taps at every corner and on the mismatch samples, range about +12.4 C to -12.9 C, but the bench fails as a whole with its first conversion | `signoff run` (trim bench) |
-| settling | at most 0.2 % | 2.43 % at typical, 1.05 % at fast; the slow corner's operating point fails | `signoff sim signoff/aubsit.toml settle` |
-| startup | at most 20 us | 12.0 to 15.8 us at 0 and 85 C at every corner | `signoff sim signoff/aubsit.toml startup` |
-| phase_margin | at least 45 deg | 80.6 deg, the four regulated-cascode loops only | `signoff sim signoff/aubsit.toml loops` |
-| gain_margin | at least 10 dB | 23.1 dB, the same loops | `signoff sim signoff/aubsit.toml loops` |
-| dac_steering_margin (own row) | at least 0 ns | 6.1 ns at fast; the typical run's first decision came a cycle late, so its figure says nothing, and the slow corner's operating point fails | `signoff sim signoff/aubsit.toml settle` |
-| sndr, model_agreement, logic, flow | as the specification | not built | |
+| function_typ, function_corners | within 2.5 C at typical, 16 C at each corner | no figure: the conversion stops with "timestep too small" (13.6 us at typical and 30 C) | `signoff sim signoff/aubsit.toml convert --corner tt --at temp=30` |
+| supply_current | at most 150 uA, typical | no figure from a conversion; the blocks' operating points at typical and 30 C add up to about 140 uA | operating point of each block on its own supply |
+| supply_shift, error_*, trim_cover* | as the specification | no figure: they need conversions | |
+| trim_step | at most 0.5 C | 0.397 C at typical, 0.411 C at slow, 0.400 C at fast from the reference blocks' operating points at all 64 codes; the trim bench itself fails with its first conversion | `refs_op` |
+| settling | at most 0.2 % | 0.051 % at typical, 0.244 % at fast; the slow run stops at 9.02 us | `signoff sim signoff/aubsit.toml settle --corner tt,slow,fast` |
+| startup | at most 20 us | 12.6 to 15.9 us at 0 and 85 C at every corner | `signoff sim signoff/aubsit.toml startup --corner tt,slow,fast` |
+| phase_margin | at least 45 deg | 59.3 deg (vber loop, fast) over every loop | `signoff sim signoff/aubsit.toml loops --corner tt,slow,fast` |
+| gain_margin | at least 10 dB | 10.17 dB (comparator input loop, slow) over every loop | the same |
+| dump_offset_mv (own row) | at most 50 mV | 7.2 mV at typical, 11.3 mV at fast; the slow run stops | settle bench |
+| dac_steering_margin (own row) | at least 0 ns | 7.78 ns at typical, 6.64 ns at fast; the slow run stops | settle bench |
+| count_error, newton_k (own rows) | 0 codes, at most 100 thousand | no figure: they need a conversion | convert bench |
+| model_agreement, sndr, logic, flow | as the specification | not built | |
 
-The line T = A D + B has A = 0.0900 C a code and B = -286.17 C. It is the least-squares fit to the
+The loops bench measures the PTAT and vber op-amp loops, the four regulated-cascode loops of the
+integrators and the comparator's input loop at two input currents. The PTAT op-amp's DC PSRR is
+80.0 dB at typical, 85.4 dB at slow and 74.8 dB at fast (the same loops runs).
+
+The line T = A D + B has A = 0.08778 C a code and B = -277.90 C. It is the least-squares fit to the
 ideal reading 8256 I_P/(I_P + w I_C) from operating points of `aubsit_ptat` and `aubsit_vber` at 18
-temperatures from 0 to 85 C at the typical corner, and departs from them by at most 0.249 C
+temperatures from 0 to 85 C at the typical corner, and departs from them by at most 0.299 C
 (`tclsh scripts/make_constants.tcl`, schematic). The trim table from the same runs spans a weight
-ratio of 0.934 to 1.074 over the 64 codes.
+ratio of 0.931 to 1.071 over the 64 codes.
 
-One conversion of the whole sensor has completed so far, at 85 C at the typical corner in CI's
-run of `signoff run`, and it took about 30 CPU minutes against the plan's 5. The others stopped
-with "timestep too small" after 3.7 to 12 CPU minutes, so `make typ` records no CPU time for a
-conversion yet. The note on time-step failures in `doc/notes/` lists what was tried.
+No conversion has completed on this revision, so `make typ` records no reading and no CPU time
+yet. The note on conversions that stop lists the settings and circuit changes tried and what each
+did. On the first cut's blocks, with the truncation tolerance that the project now sets, the first
+20 us of a conversion took about 29 thousand Newton iterations, which puts a whole conversion near
+190 thousand against the 100 thousand that the plan allows. The clock generator alone costs about
+1,060 iterations a cycle, and the note on its design gives the redesigns tried.
 
 ## Set-up and use
 
