@@ -37,6 +37,7 @@ entry names the netlists it ran on:
 | `gmin=1e-10` | B | stops at 10.5 us |
 | `gmin=1e-11` | S | 0 of 5 stop, but the settling error moves by 0.07% |
 | `gmin=1e-11` | C | no stop in 15 minutes, when a time limit ended the run |
+| `gmin=1e-11` | A at 0, 30 and 85 C | stop at 23.6, 7.0 and 22.6 us |
 | `reltol=1e-4` | B | stops at 43.5 us |
 | `reltol=1e-4` | C | stops at 9.0 us |
 | `method=trap` | C | stops at 6.5 us |
