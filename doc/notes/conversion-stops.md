@@ -38,6 +38,7 @@ entry names the netlists it ran on:
 | `gmin=1e-11` | S | 0 of 5 stop, but the settling error moves by 0.07% |
 | `gmin=1e-11` | C | no stop in 15 minutes, when a time limit ended the run |
 | `gmin=1e-11` | A at 0, 30 and 85 C | stop at 23.6, 7.0 and 22.6 us |
+| `itl4=10`, or `itl4=30` | S | the same 2 of 5 stop at the same times |
 | `reltol=1e-4` | B | stops at 43.5 us |
 | `reltol=1e-4` | C | stops at 9.0 us |
 | `method=trap` | C | stops at 6.5 us |
@@ -60,7 +61,10 @@ entry names the netlists it ran on:
 | the decimator and its bridges replaced by a source on RSTI | C | stops at 70.0 us |
 
 No setting and no single block removes the stops, so the cause is not the decimator, the clock
-generator's delays, the resistor model or the solver's matrix ordering. The PTAT core takes part
+generator's delays, the resistor model or the solver's matrix ordering. Since `itl4` from 10 to 100
+gives the same stops at the same times, each failing Newton iteration ends before its tenth pass,
+which points at an evaluation that fails outright rather than at an iteration that wanders, and
+ngspice printed no singular-matrix warning. The PTAT core takes part
 in most stops, and the stops move with any change of the step sequence.
 
 ## Next steps
