@@ -123,10 +123,12 @@ figure to the specification's limits, which `signoff/aubsit.limits.toml` keeps u
 line is the verdict, and only SIGNOFF PASS means signed off. `signoff/pending` lists every row that
 is not met yet, with its best figure and reason, and every part that is not built yet.
 
-On a machine with 8 cores, `.ci/run` on a fresh clone took about 76 minutes, 70 of them in
-`signoff run`, and ended SIGNOFF OPEN with 3 of the 22 rows met (startup, phase_margin,
-gain_margin). Most of that time goes into conversions, so a machine with fewer cores takes longer
-than CI allows until a conversion becomes much cheaper.
+On a machine with 8 cores, `.ci/run` on a fresh clone took about 17 minutes, 15 of them in
+`signoff run signoff/aubsit.toml`, and ended SIGNOFF OPEN for both configurations. Of the 25 items
+of `aubsit`, 3 passed (startup, phase_margin, gain_margin), and every other stands in
+`signoff/pending`. The run is short because every conversion stops early. Once conversions
+complete, CI's 62 conversions will dominate its time, which is why the cost of a conversion is a
+row of its own.
 
 ## Repository
 

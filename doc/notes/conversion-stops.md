@@ -56,12 +56,15 @@ entry names the netlists it ran on:
 | the same | A | stops at 27.5 us |
 | the same with `nodedamping=1 absdv=0.1 reldv=0.05` | A | stops at 16.6 us |
 | every rppd replaced by an ideal resistor of about its value | S | 3 of 5 stop |
+| every npn13G2 replaced by a plain Gummel-Poon transistor of about its saturation current | S | 1 of 5 stops |
+| the copiers' dummy switches, whose drain and source share one node, split by 1 Ohm | S | 1 of 5 stops |
 | the clock generator's four rppd replaced by ideal resistors | C | stops at 24.5 us |
 | the clock generator replaced by ideal phases with its timing | A | stops at 32.6 us |
 | the decimator and its bridges replaced by a source on RSTI | C | stops at 70.0 us |
 
 No setting and no single block removes the stops, so the cause is not the decimator, the clock
-generator's delays, the resistor model or the solver's matrix ordering. Since `itl4` from 10 to 100
+generator's delays, the resistor model, the bipolar model alone or the solver's matrix ordering.
+The MOS model, present in every case, is the one device model not yet replaced in a test. Since `itl4` from 10 to 100
 gives the same stops at the same times, each failing Newton iteration ends before its tenth pass,
 which points at an evaluation that fails outright rather than at an iteration that wanders, and
 ngspice printed no singular-matrix warning. The PTAT core takes part
