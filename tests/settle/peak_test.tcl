@@ -1,9 +1,7 @@
 # Peak state tests
 
 source [file join [file dirname [file normalize [info script]]] .. .. scripts peak_states.tcl]
-
-set passed 0
-set failed 0
+source [file join [file dirname [file normalize [info script]]] .. deck_cases.tcl]
 
 proc expect_close {label value expected tolerance} {
     global passed failed
@@ -70,5 +68,4 @@ expect_error garbled_mu {aubsit::peaks::run abc 0.25 0.5 16}
 expect_error no_cycles {aubsit::peaks::run 0.5 0.25 0.5 0}
 expect_error reversed_range {aubsit::peaks::sweep 0.52 0.40 24 0.25 0.5 128}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
