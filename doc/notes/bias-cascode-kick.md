@@ -44,4 +44,6 @@ See the settle table in the note on the integrator dumps. The total J1 of int1 s
 end of the phase by more than the 0.02% of S1 (about 1.9 nA) that the plan asks: 4.8 nA after the
 step down and 11.9 nA after the step up at typical, 2.4 and 9.2 nA at the slow corner, and 13.3 and
 33.7 nA at the fast corner (current of MJ1 at 450 ns against its value 2.9 us later, from the forced
-runs of that table).
+runs of that table). At the fast corner most of that move comes through VNC, which a
+kick on VNCC from the second integrator's DAC cascode lifts by 0.28 mV at 450 ns (see the note on
+settling at the fast corner).

@@ -62,7 +62,9 @@ settle bench's first decision). The rows marked "settle bench" are
 | slow (ss, 0 C, 1.14 V) | settle bench, first d = 1 a cycle late | 3.9 | 0.056 % | 0.224 % |
 | fast (ff, 85 C, 1.26 V) | settle bench, first d = 1 a cycle late | 15.0 | 0.601 % | 0.615 % |
 
-The specification's 0.2% holds at typical and is missed at the slow and fast corners. The largest
+The specification's 0.2% holds at typical and is missed at the slow and fast corners. The note on
+settling at the fast corner traces the fast corner's step up to the hold droop of cell B and to a
+kick on VNCC from the second integrator's DAC cascode, not to this dump. The largest
 dump offset of any run is 25 mV, against the 50 mV allowed. Whether the bench's steps reach the
 lowest memory current, J1 less the peak state, at the slow corner has not been checked.
 
