@@ -72,9 +72,9 @@ in most stops, and the stops move with any change of the step sequence.
 
 ## Next steps
 
-Find the device whose evaluation breaks the iteration, by running the settle case with the
-reference blocks replaced one at a time by their stand-ins made of kit devices in simpler
-circuits, and by printing each device's currents at the last accepted point. Until a conversion
-completes, the rows that need one (`function_typ`, `function_corners`, `supply_current`,
-`supply_shift`, the trim rows, `count_error`, `newton_k`) have no figure and stand in
-`signoff/pending`.
+The note "Bisection of the conversion stops" carries this work on. It finds that the clock
+generator alone stops in the same way, that a 1 ns maximum step removed the stops wherever it was
+tried, and that replacing every MOS by a level-1 stand-in removed them in the clock generator
+alone. The device evaluation that fails is still not known. Until a conversion completes, the rows
+that need one (`function_typ`, `function_corners`, `supply_current`, `supply_shift`, the trim rows,
+`count_error`, `newton_k`) have no figure and stand in `signoff/pending`.
