@@ -5,7 +5,8 @@ set num_threads=1
 save v(reading) v(done) v(supply_ua) v(bs) v(rsti) v(xafe.d) v(xafe.ph1)
 + @n.xafe.xint1.xms1.nsg13_lv_pmos[ids] @n.xafe.xint1.xms3.nsg13_lv_nmos[ids]
 run
-rusage traniter trantpts
+rusage traniter
+rusage tranpoints
 
 * Find the end of the first PH1 after the integrators are released
 meas tran release when v(rsti)=0.6 fall=1

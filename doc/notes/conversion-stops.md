@@ -70,6 +70,26 @@ which points at an evaluation that fails outright rather than at an iteration th
 ngspice printed no singular-matrix warning. The PTAT core takes part
 in most stops, and the stops move with any change of the step sequence.
 
+## A conversion that completes
+
+With a 1 ns maximum step (`.tran 20n 134u 0 1n` in a scratch copy of the convert deck, the
+project's other settings unchanged) the conversion at typical and 30 C completed on this revision's
+netlists. It is the first completed conversion of the repaired blocks.
+
+| Figure | Value |
+|---|---|
+| Reading | 3506, which the design line maps to 29.85 C, an error of -0.15 C |
+| Weighted count of the applied decisions | 3506, so the count error is 0 |
+| Decisions of 1 | 55 of 128 (density 0.4297) |
+| DAC1's injected currents at the sampling instants | I_P 4.036 uA, w I_C 5.458 uA, which predict a density of 0.4251 |
+| Supply current, 5 us to 131 us | 139.3 uA |
+| Newton iterations | 416,946, about four times the 100 thousand allowed |
+
+The run took about 20 minutes on a machine shared with CI. Its post stopped because the deck asked
+ngspice for `rusage trantpts`, which prints nothing; the deck now asks for `rusage tranpoints`. The
+convert bench in CI keeps the 20 ns step, because 61 conversions at this cost do not fit in CI's
+time, so CI still sees the stops.
+
 ## Next steps
 
 The note "Bisection of the conversion stops" carries this work on. It finds that the clock
