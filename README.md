@@ -10,8 +10,8 @@ trim at 30 C chooses the code.
 Each integrator is a pair of second-generation current copiers with regulated-cascode memory
 transistors on one shared node. Every analog block is a transistor schematic and nothing is laid
 out yet. The results below show where the design stands against the specification. The main open
-item is that no conversion of the whole sensor completes in ngspice yet: each stops with
-"timestep too small" within its first 72 us, so every row that needs a reading stands open.
+item is that the conversions of the benches stop in ngspice with "timestep too small", so every
+row that needs a reading stands open. Only a scratch run with a 1 ns maximum step has completed.
 
 ```
    +------+ VPB VPBC   +------+ VNC VNCC        CLK
@@ -62,8 +62,8 @@ row that is not met, with its reason.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| function_typ, function_corners | within 2.5 C at typical, 16 C at each corner | no figure: the conversion stops with "timestep too small" (13.6 us at typical and 30 C) | `signoff sim signoff/aubsit.toml convert --corner tt --at temp=30` |
-| supply_current | at most 150 uA, typical | no figure from a conversion; the blocks' operating points at typical and 30 C add up to about 140 uA | operating point of each block on its own supply |
+| function_typ, function_corners | within 2.5 C at typical, 16 C at each corner | no figure from the bench: its conversion stops with "timestep too small" (13.6 us at typical and 30 C); a scratch copy with a 1 ns maximum step completed at typical and 30 C and read 3506, an error of -0.15 C | `signoff sim signoff/aubsit.toml convert --corner tt --at temp=30`, and its scratch copy |
+| supply_current | at most 150 uA, typical | 139.3 uA in the scratch conversion with a 1 ns maximum step; no figure from the bench | the same |
 | supply_shift, error_*, trim_cover* | as the specification | no figure: they need conversions | |
 | trim_step | at most 0.5 C | 0.397 C at typical, 0.411 C at slow, 0.400 C at fast from the reference blocks' operating points at all 64 codes; the trim bench itself fails with its first conversion | `refs_op` |
 | settling | at most 0.2 % | 0.051 % at typical, 0.244 % at fast; the slow run stops at 9.02 us | `signoff sim signoff/aubsit.toml settle --corner tt,slow,fast` |
@@ -72,7 +72,7 @@ row that is not met, with its reason.
 | gain_margin | at least 10 dB | 10.17 dB (comparator input loop, slow) over every loop | the same |
 | dump_offset_mv (own row) | at most 50 mV | 7.2 mV at typical, 11.3 mV at fast; the slow run stops | settle bench |
 | dac_steering_margin (own row) | at least 0 ns | 7.78 ns at typical, 6.64 ns at fast; the slow run stops | settle bench |
-| count_error, newton_k (own rows) | 0 codes, at most 100 thousand | no figure: they need a conversion | convert bench |
+| count_error, newton_k (own rows) | 0 codes, at most 100 thousand | no figure from the bench; 0 codes and 416.9 thousand in the scratch conversion with a 1 ns maximum step | convert bench and its scratch copy |
 | model_agreement, sndr, logic, flow | as the specification | not built | |
 
 The loops bench measures the PTAT and vber op-amp loops, the four regulated-cascode loops of the
@@ -85,9 +85,10 @@ temperatures from 0 to 85 C at the typical corner, and departs from them by at m
 (`tclsh scripts/make_constants.tcl`, schematic). The trim table from the same runs spans a weight
 ratio of 0.931 to 1.071 over the 64 codes.
 
-No conversion has completed on this revision, so `make typ` records no reading and no CPU time
-yet. The note on conversions that stop lists the settings and circuit changes tried and what each
-did. On the first cut's blocks, with the truncation tolerance that the project now sets, the first
+No conversion of the convert bench has completed on this revision, so `make typ` records no
+reading and no CPU time yet. The note on conversions that stop lists the settings and circuit
+changes tried and what each did. A 1 ns maximum step got one conversion through, at about 20
+minutes and four times the allowed Newton iterations, which CI's 61 conversions cannot afford. On the first cut's blocks, with the truncation tolerance that the project now sets, the first
 20 us of a conversion took about 29 thousand Newton iterations, which puts a whole conversion near
 190 thousand against the 100 thousand that the plan allows. The clock generator alone costs about
 1,060 iterations a cycle, and the note on its design gives the redesigns tried.
