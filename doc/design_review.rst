@@ -138,8 +138,10 @@ or run that covers it.
      - The bridge switches at one threshold. The convert bench weighs the decisions that the DACs
        apply at the ends of PH1 after the release, as the decimator should, and prints the
        difference from the reading. The convert bench also prints DAC1's injected currents at the
-       sampling instants and the density that they predict. No conversion completes yet, so the
-       1.3% density error is not yet explained.
+       sampling instants and the density that they predict. The one conversion of the repaired
+       blocks that has completed, a scratch run at 30 C with a 1 ns maximum step, read 0.15 C
+       low with no count error, so the density error is not seen there. Which repair removed it
+       was not isolated.
      - The own row ``count_error`` on the convert bench, 0 at every corner, and ``function_typ``.
    * - F5
      - At the slow corner the operating point of the whole sensor failed at an npn13G2 of the PTAT
