@@ -87,8 +87,9 @@ ratio of 0.931 to 1.071 over the 64 codes.
 
 No conversion of the convert bench has completed on this revision, so `make typ` records no
 reading and no CPU time yet. The note on conversions that stop lists the settings and circuit
-changes tried and what each did. A 1 ns maximum step got one conversion through, at about 20
-minutes and four times the allowed Newton iterations, which CI's 61 conversions cannot afford. On the first cut's blocks, with the truncation tolerance that the project now sets, the first
+changes tried and what each did. A 1 ns maximum step got the conversion at typical and 30 C
+through, at about 20 minutes and four times the allowed Newton iterations, but the same step
+stopped at 0 C and at the slow and fast corners. On the first cut's blocks, with the truncation tolerance that the project now sets, the first
 20 us of a conversion took about 29 thousand Newton iterations, which puts a whole conversion near
 190 thousand against the 100 thousand that the plan allows. The clock generator alone costs about
 1,060 iterations a cycle, and the note on its design gives the redesigns tried.

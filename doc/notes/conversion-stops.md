@@ -85,7 +85,10 @@ netlists. It is the first completed conversion of the repaired blocks.
 | Supply current, 5 us to 131 us | 139.3 uA |
 | Newton iterations | 416,946, about four times the 100 thousand allowed |
 
-The run took about 20 minutes on a machine shared with CI. Its post stopped because the deck asked
+The same step did not hold elsewhere: at typical and 0 C the run stopped at 0.52 us, at the slow
+corner at 19.5 us and at the fast corner at 26.0 us, each with "timestep too small". So a 1 ns
+step is no cure, and the 30 C run completed by the luck of its step sequence. The run at 30 C took
+about 20 minutes on a machine shared with CI. Its post stopped because the deck asked
 ngspice for `rusage trantpts`, which prints nothing; the deck now asks for `rusage tranpoints`. The
 convert bench in CI keeps the 20 ns step, because 61 conversions at this cost do not fit in CI's
 time, so CI still sees the stops.
@@ -94,7 +97,7 @@ time, so CI still sees the stops.
 
 The note "Bisection of the conversion stops" carries this work on. It finds that the clock
 generator alone stops in the same way, that a 1 ns maximum step removed the stops wherever it was
-tried, and that replacing every MOS by a level-1 stand-in removed them in the clock generator
-alone. The device evaluation that fails is still not known. Until a conversion completes, the rows
+tried there, and that replacing every MOS by a level-1 stand-in removed them in the clock
+generator alone. In the whole sensor a 1 ns step let one conversion through and not three others. The device evaluation that fails is still not known. Until a conversion completes, the rows
 that need one (`function_typ`, `function_corners`, `supply_current`, `supply_shift`, the trim rows,
 `count_error`, `newton_k`) have no figure and stand in `signoff/pending`.
