@@ -94,6 +94,9 @@ cbs bs 0 20f
 * Step gmin again, which the sign-off options turn off for the PTAT core: this bench has no core,
 * and its operating point fails by source stepping alone.
 .options method=gear reltol=1e-4 trtol=1 gminsteps=1
+* Start the phases where CLK at 0 V puts them, since at the slow corner the operating point of the
+* gate-delay clock generator failed from a start at 0 V.
+.nodeset v(ph1)=0 v(ph1b)={vdd} v(ph2)={vdd} v(ph2b)=0 v(ph1d)=0 v(ph2d)={vdd}
 .control
 set num_threads=1
 save v(vdd) v(d) v(db) v(ph1) v(ph1d) v(rsti) v(y2) i(vy2) i(vddc)

@@ -255,3 +255,70 @@ The parts of the plan changed after the first cut were read once more against th
      - blocks on the mismatch set
      - Q1 and Q2 stay at 8 and 64 units, each its own instance.
      - ``trim_cover_mismatch``.
+
+Review of the clocking change
+-----------------------------
+
+The clock generator of RC delays and a window latch was replaced by one of gate delays only,
+because its window latch was where the clock generator alone stopped the solver (see the notes
+"Clock generator" and "Conversion stops: Newton iterates without limiting"). The change shortens
+the gap between PH1 and PH2 from the plan's 10 to 20 ns to about 1.6 to 2.0 ns, and PH1D now trails
+PH1 by about 3 ns instead of 7 to 10 ns. One reviewer who had no part in the design read the
+specification, the plan, its earlier reviews, the kit notes and the netlists, and ran the clock
+generator, comparator and settle benches and one conversion with each clock generator. The
+verdict was to accept the change with conditions. Each finding is below with what the design now
+carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+   * - C1
+     - The gap no longer meets the plan's 10 to 20 ns. It was 1.34 ns at ff, 0 C and 1.26 V on the
+       bench's loads, and 1.13 to 1.65 ns at the storage-switch gates with the sensor's loads.
+       Mismatch moved it by 0.03 ns, and wire skew of a macro this size is tens of ps.
+     - costs margin
+     - The design holds at least 1 ns of non-overlap at the storage-switch gates, against switch
+       edges below 0.6 ns. The plan's figure belongs to the RC design and is not met, which the
+       clock generator's note states.
+     - ``benches/clkgen.sp`` at every corner. A row on the non-overlap at the switch gates and a
+       run at the crossings are not built yet.
+   * - C2
+     - Storage switches must still open before the paths around them change.
+     - note
+     - In the review's runs PH1D rose 2.5 to 4.2 ns after PH1 and fell 2.7 to 4.7 ns after PH2
+       rose, and settling was 0.048% at typical and 0.255% at fast, against 0.051% and 0.244%
+       before.
+     - ``settling`` and ``dump_offset_mv`` on the settle bench.
+   * - C3
+     - The steering margin fell from 6.6 to 7.8 ns to 2.2 to 2.9 ns, with D and PH1D started by the
+       same edge.
+     - costs margin
+     - The margin stays positive at every corner the review ran. Two more 1 um stages in each
+       window chain gave 3.65 to 3.74 ns at typical, but the settle bench then found no operating
+       point at the slow corner, so they were not kept.
+     - ``dac_steering_margin`` on the settle bench at every corner.
+   * - C4
+     - The change does not stop the conversions from halting. The conversion at typical and 30 C
+       stopped at 25.6 us instead of 13.6 us.
+     - blocks the claim
+     - No conversion row is claimed. Every conversion row stays in ``signoff/pending`` with its
+       stop time, and the clock generator's note says so.
+     - ``function_typ`` and ``function_corners``.
+   * - C5
+     - Supply current fell from 2.2 to 2.9 uA to 1.3 to 1.7 uA.
+     - note
+     - None needed.
+     - ``benches/clkgen.sp``.
+   * - C6
+     - A revision of the comparator, written only in the gap after PH2, was seen in the working
+       tree during the review and asked for its own review.
+     - note
+     - That revision was not adopted (see the note "Comparator: a decision written only in the
+       gap"), so the comparator under review is the one that was kept.
+     - The comparator bench at every corner.

@@ -11,7 +11,9 @@ Each integrator is a pair of second-generation current copiers with regulated-ca
 transistors on one shared node. Every analog block is a transistor schematic and nothing is laid
 out yet. The results below show where the design stands against the specification. The main open
 item is that the conversions of the benches stop in ngspice with "timestep too small", so every
-row that needs a reading stands open. Only a scratch run with a 1 ns maximum step has completed.
+row that needs a reading stands open. The kit's PSP model limits no Newton iterate, a failing solve
+can grow to NaN, and ngspice retries from the NaN. The note "Conversion stops: Newton iterates
+without limiting" gives the mechanism and where it starts.
 
 ```
    +------+ VPB VPBC   +------+ VNC VNCC        CLK
@@ -62,17 +64,17 @@ row that is not met, with its reason.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| function_typ, function_corners | within 2.5 C at typical, 16 C at each corner | no figure from the bench: its conversion stops with "timestep too small" (13.6 us at typical and 30 C); a scratch copy with a 1 ns maximum step completed at typical and 30 C and read 3506, an error of -0.15 C | `signoff sim signoff/aubsit.toml convert --corner tt --at temp=30`, and its scratch copy |
-| supply_current | at most 150 uA, typical | 139.3 uA in the scratch conversion with a 1 ns maximum step; no figure from the bench | the same |
+| function_typ, function_corners | within 2.5 C at typical, 16 C at each corner | no figure: every conversion stops with "timestep too small", at typical at 6.5 us (0 C), 25.6 us (30 C) and 65.0 us (85 C), at slow at 5.7 us and at fast at 50.6 us | `signoff sim signoff/aubsit.toml convert --corner tt,slow,fast` |
+| supply_current | at most 150 uA, typical | no figure from the bench; 139.3 uA in a scratch conversion with a 1 ns maximum step on the earlier RC clock generator | convert bench |
 | supply_shift, error_*, trim_cover* | as the specification | no figure: they need conversions | |
 | trim_step | at most 0.5 C | 0.397 C at typical, 0.411 C at slow, 0.400 C at fast from the reference blocks' operating points at all 64 codes; the trim bench itself fails with its first conversion | `refs_op` |
-| settling | at most 0.2 % | 0.051 % at typical, 0.244 % at fast; the slow run stops at 9.02 us | `signoff sim signoff/aubsit.toml settle --corner tt,slow,fast` |
+| settling | at most 0.2 % | 0.048 % at typical, 0.255 % at fast, 0.445 % at slow | `signoff sim signoff/aubsit.toml settle --corner tt,slow,fast` |
 | startup | at most 20 us | 12.6 to 15.9 us at 0 and 85 C at every corner | `signoff sim signoff/aubsit.toml startup --corner tt,slow,fast` |
 | phase_margin | at least 45 deg | 59.3 deg (vber loop, fast) over every loop | `signoff sim signoff/aubsit.toml loops --corner tt,slow,fast` |
 | gain_margin | at least 10 dB | 10.17 dB (comparator input loop, slow) over every loop | the same |
-| dump_offset_mv (own row) | at most 50 mV | 7.2 mV at typical, 11.3 mV at fast; the slow run stops | settle bench |
-| dac_steering_margin (own row) | at least 0 ns | 7.78 ns at typical, 6.64 ns at fast; the slow run stops | settle bench |
-| count_error, newton_k (own rows) | 0 codes, at most 100 thousand | no figure from the bench; 0 codes and 416.9 thousand in the scratch conversion with a 1 ns maximum step | convert bench and its scratch copy |
+| dump_offset_mv (own row) | at most 50 mV | 6.9 mV at typical, 23.3 mV at slow, 11.2 mV at fast | settle bench, the same run |
+| dac_steering_margin (own row) | at least 0 ns | 2.70 ns at typical, 2.88 ns at slow, 2.77 ns at fast | settle bench, the same run |
+| count_error, newton_k (own rows) | 0 codes, at most 100 thousand | no figure from the bench; at typical the conversions ran at about 2,900 iterations a cycle until they stopped, about 390 thousand for a conversion | convert bench |
 | model_agreement, sndr, logic, flow | as the specification | not built | |
 
 The loops bench measures the PTAT and vber op-amp loops, the four regulated-cascode loops of the
@@ -86,13 +88,13 @@ temperatures from 0 to 85 C at the typical corner, and departs from them by at m
 ratio of 0.931 to 1.071 over the 64 codes.
 
 No conversion of the convert bench has completed on this revision, so `make typ` records no
-reading and no CPU time yet. The note on conversions that stop lists the settings and circuit
-changes tried and what each did. A 1 ns maximum step got the conversion at typical and 30 C
-through, at about 20 minutes and four times the allowed Newton iterations, but the same step
-stopped at 0 C and at the slow and fast corners. On the first cut's blocks, with the truncation tolerance that the project now sets, the first
-20 us of a conversion took about 29 thousand Newton iterations, which puts a whole conversion near
-190 thousand against the 100 thousand that the plan allows. The clock generator alone costs about
-1,060 iterations a cycle, and the note on its design gives the redesigns tried.
+reading and no CPU time yet. The notes on conversions that stop list the settings and circuit
+changes tried and what each did. A shorter maximum step is no cure: with 1 ns and 2 ns the
+conversion at typical and 0 C on a comparator revision that was not kept stopped at 78.5 us and
+105.5 us, after 480 and 452 thousand Newton iterations. The clock generator is now made of gate
+delays only. Alone it no longer stopped in nine slow-corner runs where the RC design stopped in
+four, and the settle bench now completes at the slow corner, but the clock generator alone takes
+about 1,800 Newton iterations a cycle against the 780 that the whole sensor may use.
 
 ## Set-up and use
 

@@ -19,3 +19,12 @@ deck did not help, since ngspice then uses the old spice3 gmin stepping, which f
 The bench's own `.options` line sets `gminsteps=1`, which selects ngspice's default dynamic gmin
 stepping again. The operating point then converges at typical, slow and fast
 (`signoff sim build/comp/comparator.toml comparator --corner tt`, and slow, fast).
+
+## Later failure at the slow corner
+
+With the gate-delay clock generator the bench's operating point failed at the slow corner even
+with gmin stepping: gmin and source stepping both failed and every node read nan. The bench now
+sets the clock generator's outputs with a `.nodeset` to the levels that CLK at 0 V gives them (PH1
+and PH1D low, PH2 high, their complements opposite), and the slow run then finds its operating
+point and makes no wrong decision (`signoff sim build/scratch/blocks.toml comparator --corner slow`,
+schematic).

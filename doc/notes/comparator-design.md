@@ -91,9 +91,9 @@ falling edge of CLK after RSTI falls.
 
 | Corner | errors | delay_ns | ph1d_margin_ns | reset_delay_ns | offset_na | small_current_na | y2_min_v | y2_max_v | y2_transient_min_v | y2_transient_max_v | idd_ua |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 30 C | 0 | 0.99 | 7.22 | 0.49 | -1.3 | 58.5 | 0.554 | 0.588 | 0.382 | 0.721 | 5.33 |
-| slow, ss, 1.14 V, 0 C | 0 | 1.37 | 8.23 | 0.65 | -6.9 | 57.0 | 0.584 | 0.650 | 0.386 | 0.798 | 5.14 |
-| fast, ff, 1.26 V, 85 C | 0 | 0.76 | 6.21 | 0.40 | 27.9 | 58.3 | 0.513 | 0.535 | 0.401 | 0.647 | 6.26 |
+| tt, 1.2 V, 30 C | 0 | 0.98 | 2.16 | 0.49 | -1.3 | 58.5 | 0.554 | 0.588 | 0.383 | 0.719 | 5.33 |
+| slow, ss, 1.14 V, 0 C | 0 | 1.36 | 2.13 | 0.65 | -6.9 | 57.0 | 0.584 | 0.650 | 0.386 | 0.798 | 5.14 |
+| fast, ff, 1.26 V, 85 C | 0 | 0.76 | 2.34 | 0.40 | 27.9 | 58.3 | 0.513 | 0.535 | 0.402 | 0.646 | 6.26 |
 
 The comparator must make no wrong decision, settle D within 5 ns of the PH1 rise and before PH1D
 at the slow corner, keep its offset below 50 nA and Y2 within 0.45 to 0.8 V, and draw under 6 uA at
@@ -111,33 +111,24 @@ every phase, and the transient figures are the extremes during the 40 ns steps (
 the comparator's input range). `idd_ua` is the comparator's own supply averaged over the ramp,
 where the input is small.
 
-The figures come from `signoff sim build/comp/comparator.toml comparator --corner tt` (and slow,
+The figures come from `signoff sim build/scratch/blocks.toml comparator --corner tt` (and slow,
 fast), with a configuration under `build/` that copies the library and spice tables of the
-sign-off configuration and names the bench. The bench sets `gminsteps=1` itself, since its
-operating point fails without gmin stepping (see the note on the comparator bench's operating
-point). They are schematic figures without mismatch. The measurement
-lines of the bench are tested on synthetic waveforms by `make -C tests/rtl measure`, which also
+sign-off configuration and names the bench, on the gate-delay clock generator, which puts PH1D
+about 3 ns after PH1. With the earlier RC clock generator the margin to PH1D was 6.2 to 8.2 ns.
+The bench sets `gminsteps=1` itself, since its operating point fails without gmin stepping (see
+the note on the comparator bench's operating point), and sets the phases with a `.nodeset`, since
+at the slow corner the operating point of the gate-delay clock generator failed from a start at 0
+V. They are schematic figures without mismatch. The measurement lines of the bench are tested on synthetic waveforms by `make -C tests/rtl measure`, which also
 checks that a D edge before PH1, the first cut's polarity, a latch cleared until the rising edge
 and a latch cleared only while RSTI is high are each counted as errors.
 
 ## In the settle bench
 
 The settle bench forces d = 1 from the first free cycle after the reset, at 3.5 us, and d = 0 from
-9 us. With the clocked-inverter slave the first d = 1 came in the intended cycle in every run that
-finished, with D rising about 14 ns after PH2 fell. The figures come from the schematic, with
-`signoff sim signoff/aubsit.toml settle --corner tt --at vdd=1.19,1.2,1.21` and `--corner
-slow,fast`.
-
-| Run | First D rise | steering_margin_ns | error_pct |
-|---|---|---|---|
-| tt, 1.19 V | 3.5159 us | 7.79 | 0.051 |
-| tt, 1.20 V | 3.5159 us | 7.78 | 0.051 |
-| tt, 1.21 V | 3.5158 us | 7.77 | 0.050 |
-| fast, 1.26 V | 3.5127 us | 6.64 | 0.244 |
-| slow, 1.14 V | no figure | no figure | no figure |
-
-The slow run stopped with "timestep too small" at 9.017 us in the PTAT core's bipolar `xq1_0`,
-just as D fell for the step up, so it gave no figure. Its decision at 3.5 us was not read.
+9 us. With the gate-delay clock generator the runs at typical, slow and fast all finished, and the
+steering margin from D settled at the DACs to PH1D was 2.70 ns at typical, 2.88 ns at slow and
+2.77 ns at fast (`signoff sim signoff/aubsit.toml settle --corner tt,slow,fast`, schematic). With
+the RC clock generator it was 7.78 ns at typical and 6.64 ns at fast, and the slow run stopped.
 
 ## Limits of this cut
 

@@ -24,3 +24,7 @@ and the decision still reaches the DACs first.
 `benches/comparator.sp` now expects this polarity and timing. It checks D after each PH1 rise,
 counts a D edge that comes before PH1 rises as a wrong decision, and times D from the PH1 rise
 (see the comparator design note).
+
+The clock generator of gate delays now puts PH1D 3.1 to 3.5 ns after PH1, so D, which settles
+about 1 ns after PH1 rises, reaches the DACs 2.2 to 2.9 ns before PH1D (see the comparator's
+design note and the settle bench).
