@@ -76,9 +76,25 @@ the note "Comparator: a decision written only in the gap"). The sensor holds man
 kind, in the integrators' switch logic, the latches and the gain stages, so mending them one by one
 is not expected to bring a stop rate low enough for 128 cycles at every corner.
 
+With the comparator replaced by an ideal one, a source holding Y2 at 0.58 V and two XSPICE
+flip-flops that take the sign of its current at the fall of PH2 and pass it on at the rise of PH1,
+the conversion at typical and 0 C stopped at 1.28 us, its wild iterates starting in int2's copier
+and dump nodes in the middle of PH1. The integrators' memory and output nodes are high-impedance
+nodes by the nature of a current copier, so the mechanism does not rest on one block.
+
 A shorter maximum step is no cure. On the second of those comparator revisions at 0 C, the conversion with
 a 1 ns maximum step stopped at 78.5 us after 480 thousand iterations, and with 2 ns at 105.5 us
 after 452 thousand, each about 1 ns after a clock edge.
+
+## What would remove the stops
+
+The fatal step needs both a Newton solve that diverges and a retry that starts from its NaN.
+Either of two changes outside the design would break that chain. A build of the kit's PSP model
+with voltage limiting would keep the iterates near the rails, and an ngspice that starts each
+retry from the last accepted point would let a cut step recover, as it does for ngspice's own
+models. Neither is in the project's hands, since the kit's compiled models and the machine's
+ngspice are what the sign-off runs. Within the design, each mend so far moved the first wild
+iterate to another node, so the conversion rows stay open in `signoff/pending`.
 
 ## Runs
 
