@@ -52,6 +52,7 @@ cw9 bs 0 30f
 set num_threads=1
 save v(vdd) v(ph1) v(ph2) v(ph1d) v(d) v(db) v(xint1.gate_a)
 save v(xint1.node) v(xint1.dump) v(xint2.node) v(xint2.dump)
+save v(xint1.sample_a) v(xint1.sample_b) v(xint2.sample_a) v(xint2.sample_b)
 tran 20n 13.5u 0 5n
 * Name the windows of the steps and decisions
 let step_down_after = 4.3e-6

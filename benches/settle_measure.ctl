@@ -52,6 +52,46 @@ echo "steering_margin_rise_ns = $&margin1"
 echo "steering_margin_fall_ns = $&margin2"
 echo "steering_margin_ns = $&steering_margin_ns"
 
+* Time the sampling switches of both integrators against each other
+* The gap runs from one cell's sample gate falling to the other's rising, both ways, in the cycle
+* that starts with the down step. Each rise is sought from 100 ns before the fall, so that an
+* overlap gives a negative gap. A measure that fails keeps its old value, so each starts at -1.
+let nonoverlap_count = 0
+let nonoverlap_worst = 1e9
+foreach stage 1 2
+  let a_fall = -1
+  let b_rise = -1
+  let b_fall = -1
+  let a_rise = -1
+  meas tran a_fall when v(xint{$stage}.sample_a)=$&half fall=1 from=$&down_start
+  if a_fall > 0
+    let search = a_fall - 100e-9
+    meas tran b_rise when v(xint{$stage}.sample_b)=$&half rise=1 from=$&search
+  end
+  if b_rise > 0
+    let search = max(a_fall, b_rise) + 1e-9
+    meas tran b_fall when v(xint{$stage}.sample_b)=$&half fall=1 from=$&search
+  end
+  if b_fall > 0
+    let search = b_fall - 100e-9
+    meas tran a_rise when v(xint{$stage}.sample_a)=$&half rise=1 from=$&search
+  end
+  if a_rise > 0
+    let gap_ab = 1e9*(b_rise - a_fall)
+    let gap_ba = 1e9*(a_rise - b_fall)
+    echo "nonoverlap_int{$stage}_ab_ns = $&gap_ab"
+    echo "nonoverlap_int{$stage}_ba_ns = $&gap_ba"
+    let nonoverlap_worst = min(nonoverlap_worst, min(gap_ab, gap_ba))
+    let nonoverlap_count = nonoverlap_count + 1
+  else
+    echo "settle: the sample gates of int$stage were not both found, so no non-overlap is given"
+  end
+end
+if nonoverlap_count = 2
+  let nonoverlap_ns = nonoverlap_worst
+  echo "nonoverlap_ns = $&nonoverlap_ns"
+end
+
 * Time the ends of PH1 after each step
 * A dump is compared with its node at the end of PH1, the last instant of the injection window
 * before the node moves, because at the fall of PH1D the node is already halfway to cell B.

@@ -286,8 +286,9 @@ carries.
      - The design holds at least 1 ns of non-overlap at the storage-switch gates, against switch
        edges below 0.6 ns. The plan's figure belongs to the RC design and is not met, which the
        clock generator's note states.
-     - ``benches/clkgen.sp`` at every corner. A row on the non-overlap at the switch gates and a
-       run at the crossings are not built yet.
+     - The own row ``clock_nonoverlap`` on the settle bench, the least gap between the sample
+       gates of the two cells of each integrator, at least 1 ns at every corner. It gives 1.50 ns
+       at typical, 1.70 ns at slow and 1.47 ns at fast. A run at the crossings is not made yet.
    * - C2
      - Storage switches must still open before the paths around them change.
      - note

@@ -74,6 +74,7 @@ row that is not met, with its reason.
 | gain_margin | at least 10 dB | 10.17 dB (comparator input loop, slow) over every loop | the same |
 | dump_offset_mv (own row) | at most 50 mV | 6.9 mV at typical, 23.3 mV at slow, 11.2 mV at fast | settle bench, the same run |
 | dac_steering_margin (own row) | at least 0 ns | 2.70 ns at typical, 2.88 ns at slow, 2.77 ns at fast | settle bench, the same run |
+| clock_nonoverlap (own row) | at least 1 ns | 1.50 ns at typical, 1.70 ns at slow, 1.47 ns at fast | settle bench, the same run |
 | count_error, newton_k (own rows) | 0 codes, at most 100 thousand | no figure from the bench; at typical the conversions ran at about 2,900 iterations a cycle until they stopped, about 390 thousand for a conversion | convert bench |
 | model_agreement, sndr, logic, flow | as the specification | not built | |
 

@@ -72,7 +72,10 @@ change. An independent review of this revision found gaps of 1.34 ns at ff, 0 C 
 gates with the sensor's loads. Mismatch on 24 samples moved the gap by 0.03 ns. The non-overlap
 that the integrators need is set by the edges of their switch gates, which are below 0.6 ns, so at
 least 1 ns at the storage-switch gates is the figure to hold at every corner and on the laid-out
-lines.
+lines. The project's own row `clock_nonoverlap` holds it on the settle bench, where the least gap
+between the sample gates of the two cells of either integrator is 1.50 ns at typical, 1.70 ns at
+slow and 1.47 ns at fast (`signoff sim signoff/aubsit.toml settle --corner tt,slow,fast`,
+schematic).
 
 PH1D must rise after the comparator's D has settled at the DACs. The review measured 2.2 to 2.9
 ns of steering margin on the settle bench at typical, slow, fast and ff at 0 C. Two more stages in
