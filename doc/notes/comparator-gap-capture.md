@@ -25,7 +25,7 @@ any change of the step sequence.
 
 | Comparator | 0 C | 30 C | 85 C |
 |---|---|---|---|
-| transparent master (kept) | 6.5 us | 25.6 us | not run |
+| transparent master (kept) | 6.5 us | 25.6 us | 65.0 us |
 | clocked NOR in the gap | 13.5 us | 91.6 us | 42.0 us |
 | slow reader and window gate | 17.6 us | 9.6 us | not read |
 

@@ -157,3 +157,7 @@ iterate. Continue the stage-by-stage replacement in the clock generator in 200 u
 kit devices of the RC-driven inverters nor those of the WINDOW latch are needed for a stop, so
 the input inverters, the two phase gates and the output buffers remain. Try the 1 ns
 maximum step on case S and on a whole conversion, and weigh its cost against the time budget.
+
+The note "Conversion stops: Newton iterates without limiting" took this on with a probe of every
+OSDI evaluation and found the mechanism. The clock generator's window latch was replaced (see the
+note "Clock generator").

@@ -101,3 +101,7 @@ tried there, and that replacing every MOS by a level-1 stand-in removed them in 
 generator alone. In the whole sensor a 1 ns step let one conversion through and not three others. The device evaluation that fails is still not known. Until a conversion completes, the rows
 that need one (`function_typ`, `function_corners`, `supply_current`, `supply_shift`, the trim rows,
 `count_error`, `newton_k`) have no figure and stand in `signoff/pending`.
+
+The note "Conversion stops: Newton iterates without limiting" later found the mechanism: a
+failing Newton solve grows to NaN in the kit's PSP model, which limits no iterate, and ngspice
+retries from the NaN.
