@@ -3,7 +3,6 @@ AUBSIT conversion at mid-code
 .control
 set num_threads=1
 save v(reading) v(done) v(supply_ua) v(bs) v(rsti) v(xafe.d) v(xafe.ph1)
-+ @n.xafe.xint1.xms1.nsg13_lv_pmos[ids] @n.xafe.xint1.xms3.nsg13_lv_nmos[ids]
 run
 rusage traniter
 rusage tranpoints
@@ -19,8 +18,6 @@ meas tran first_end when v(xafe.ph1)=0.6 fall=1 td=$&release_time
 let count = 0
 let ones = 0
 let broken = 0
-let ip_sum = 0
-let ic_sum = 0
 let k = 0
 while k < 128
   let sample_time = first_end - 10e-9 + k*1e-6
@@ -32,16 +29,6 @@ while k < 128
   let bit = decision gt 0.6
   let count = count + (128 - k)*bit
   let ones = ones + bit
-
-  * Take the current that DAC1 injects through its switch into int1
-  let injected = -1
-  meas tran injected find @n.xafe.xint1.xms1.nsg13_lv_pmos[ids] at=$&sample_time
-  if bit gt 0
-    meas tran injected find @n.xafe.xint1.xms3.nsg13_lv_nmos[ids] at=$&sample_time
-    let ic_sum = ic_sum + abs(injected)
-  else
-    let ip_sum = ip_sum + abs(injected)
-  end
   let k = k + 1
 end
 if broken gt 0
@@ -50,12 +37,6 @@ end
 let applied_count = count
 let applied_density = ones/128
 print applied_count applied_density
-
-* Predict the density from DAC1's injected currents
-let dac_ip_ua = 1e6*ip_sum/(128 - ones)
-let dac_ic_ua = 1e6*ic_sum/ones
-let dac_density = dac_ip_ua/(dac_ip_ua + dac_ic_ua)
-print dac_ip_ua dac_ic_ua dac_density
 quit
 .endc
 .end

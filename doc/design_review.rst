@@ -288,7 +288,9 @@ carries.
        clock generator's note states.
      - The own row ``clock_nonoverlap`` on the settle bench, the least gap between the sample
        gates of the two cells of each integrator, at least 1 ns at every corner. It gives 1.50 ns
-       at typical, 1.70 ns at slow and 1.47 ns at fast. A run at the crossings is not made yet.
+       at typical, 1.70 ns at slow and 1.47 ns at fast on the schematic, 1.47 to 1.70 ns at the
+       four crossing corners of the note "Crossing corners" (schematic), and 1.45 ns, 1.62 ns and
+       1.45 ns with int1 extracted (note "First integrator layout").
    * - C2
      - Storage switches must still open before the paths around them change.
      - note

@@ -6,6 +6,7 @@ namespace eval aubsit::trim {
     variable mid_code 32
     variable last_code 63
     variable trim_temperature 30.0
+    variable nominal_supply 1.2
 }
 
 # Refuse a code that the trim pins cannot take
@@ -28,6 +29,15 @@ proc aubsit::trim::check_temperature {temperature} {
         error "temperature '$temperature' is not a number"
     }
     return [expr {double([string trim $temperature])}]
+}
+
+# Refuse a supply that is no positive number
+proc aubsit::trim::check_supply {supply} {
+    set text [string trim $supply]
+    if {![aubsit::reading::is_number $text] || $text <= 0} {
+        error "supply '$supply' is not a positive voltage"
+    }
+    return [expr {double($text)}]
 }
 
 # Predict the trimmed reading at one code
@@ -117,41 +127,76 @@ proc aubsit::trim::describe {selection} {
         $needed $code [dict get $selection predicted_c]]
 }
 
-# Read the tap currents from a log
-proc aubsit::trim::parse_taps {text} {
+# Name a point in a message
+proc aubsit::trim::point_text {point} {
+    lassign $point code temperature supply
+    set text "code $code, $temperature C"
+    if {[llength $point] == 3} {
+        append text ", $supply V"
+    }
+    return $text
+}
+
+# Read the currents of one kind of point from a log
+# A tap point names a code and a temperature, and a supply point adds the supply. The currents
+# after a marker line belong to its point, so those of the other kind are passed over.
+proc aubsit::trim::parse_points {text marker size} {
     set points [dict create]
     set current ""
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[regexp {^tap_point\s+(\S+)\s+(\S+)$} $line -> code temperature]} {
-            set code [check_code $code]
-            set temperature [check_temperature $temperature]
-            set current [list $code $temperature]
+        if {[regexp {^(tap_point|supply_point)(\s.*)?$} $line -> found rest]} {
+            if {$found ne $marker} {
+                set current other
+                continue
+            }
+            set fields [regexp -all -inline {\S+} $rest]
+            if {[llength $fields] != $size} {
+                error "taps: '$line' does not name a point"
+            }
+            lassign $fields code temperature supply
+            set current [list [check_code $code] [check_temperature $temperature]]
+            if {$size == 3} {
+                lappend current [check_supply $supply]
+            }
             if {[dict exists $points $current]} {
-                error "taps: code $code at $temperature C appears twice"
+                error "taps: [point_text $current] appears twice"
             }
             dict set points $current [dict create]
         } elseif {[regexp {^(ip_ua|ic_ua)\s*=\s*(\S*)} $line -> name value]} {
             if {$current eq ""} {
                 error "taps: $name printed before any tap point"
             }
+            if {$current eq "other"} {
+                continue
+            }
             if {![aubsit::reading::is_number $value] || $value <= 0} {
-                error "taps: $name at code [lindex $current 0], [lindex $current 1] C is '$value', not a positive current"
+                error "taps: $name at [point_text $current] is '$value', not a positive current"
             }
             dict set points $current $name [expr {double($value)}]
         }
     }
     if {[dict size $points] == 0} {
-        error "taps: no tap points in the log"
+        error "taps: no [string map {_ { }} $marker]s in the log"
     }
     dict for {point currents} $points {
         foreach name {ip_ua ic_ua} {
             if {![dict exists $currents $name]} {
-                error "taps: $name missing at code [lindex $point 0], [lindex $point 1] C"
+                error "taps: $name missing at [point_text $point]"
             }
         }
     }
     return $points
+}
+
+# Read the tap currents from a log
+proc aubsit::trim::parse_taps {text} {
+    return [parse_points $text tap_point 2]
+}
+
+# Read the supply points from a log
+proc aubsit::trim::parse_supply_points {text} {
+    return [parse_points $text supply_point 3]
 }
 
 # Turn tap currents into the step and range in degrees
@@ -224,6 +269,38 @@ proc aubsit::trim::tap_figures {points {temperature ""}} {
         slope_mid $slope($mid_code)]
 }
 
+# Find the change of w I_C with the supply at the code ends
+proc aubsit::trim::supply_figures {points low {nominal ""}} {
+    variable last_code
+    variable nominal_supply
+    if {$nominal eq ""} {
+        set nominal $nominal_supply
+    }
+    set low [check_supply $low]
+    set nominal [check_supply $nominal]
+    set temperatures [lsort -real -unique [lmap point [dict keys $points] {lindex $point 1}]]
+    if {[llength $temperatures] != 1} {
+        error "taps: need the supply points at one temperature, not [llength $temperatures] ($temperatures)"
+    }
+    set temperature [lindex $temperatures 0]
+
+    # Compare each code end at both supplies
+    set figures [dict create temperature $temperature]
+    foreach code [list 0 $last_code] {
+        foreach supply [list $nominal $low] {
+            set point [list $code $temperature $supply]
+            if {![dict exists $points $point]} {
+                error "taps: [point_text $point] is missing"
+            }
+            set current($supply) [dict get $points $point ic_ua]
+        }
+        dict set figures ic_nominal_code$code $current($nominal)
+        dict set figures ic_low_code$code $current($low)
+        dict set figures change_code$code [expr {$current($low) / $current($nominal) - 1.0}]
+    }
+    return $figures
+}
+
 # Find the range left beyond the untrimmed error
 # The reading must move by minus the untrimmed error, so only the range in that direction counts.
 proc aubsit::trim::cover {untrimmed range_code0 range_code63} {
@@ -254,11 +331,14 @@ proc aubsit::trim::largest_magnitude {values} {
 
 # Write the control block of one conversion
 # Reset restores the deck's own temperature, so the temperature is set after it.
-proc aubsit::trim::conversion_control {code temperature probe} {
+proc aubsit::trim::conversion_control {code temperature probe {supply ""}} {
     set code [check_code $code]
     set temperature [check_temperature $temperature]
-    set lines [list .control "set num_threads=1" "alterparam trim_code=$code" reset \
-        "option temp=$temperature" run]
+    set lines [list .control "set num_threads=1" "alterparam trim_code=$code"]
+    if {$supply ne ""} {
+        lappend lines "alterparam vdd=[format %g [check_supply $supply]]"
+    }
+    lappend lines reset "option temp=$temperature" run
     if {$probe ne ""} {
         lappend lines "print $probe"
     }
@@ -278,10 +358,22 @@ proc aubsit::trim::tap_points {temperatures} {
     return $points
 }
 
+# List the code ends at each supply
+proc aubsit::trim::supply_points {temperature supplies} {
+    variable last_code
+    set points {}
+    foreach code [list 0 $last_code] {
+        foreach supply $supplies {
+            lappend points [list $code $temperature $supply]
+        }
+    }
+    return $points
+}
+
 # Write the control block of a run of tap currents
 # The deck must hold zero-volt sources vsense_ip and vsense_ic that carry I_P and w I_C from
 # their positive to their negative node.
-proc aubsit::trim::taps_control {points} {
+proc aubsit::trim::taps_control {points {supply_points {}}} {
     set lines [list .control "set num_threads=1"]
     set previous ""
     foreach point $points {
@@ -294,6 +386,21 @@ proc aubsit::trim::taps_control {points} {
         }
         lappend lines "option temp=$temperature" op \
             "echo tap_point $code [format %g $temperature]" \
+            "let ip_ua = i(vsense_ip) * 1e6" \
+            "let ic_ua = i(vsense_ic) * 1e6" \
+            "print ip_ua ic_ua"
+    }
+
+    # Visit the supply points last
+    # A supply set by alterparam holds through every later reset, so no tap point may follow.
+    foreach point $supply_points {
+        lassign $point code temperature supply
+        set code [check_code $code]
+        set temperature [check_temperature $temperature]
+        set supply [format %g [check_supply $supply]]
+        lappend lines "alterparam trim_code=$code" "alterparam vdd=$supply" reset \
+            "option temp=$temperature" op \
+            "echo supply_point $code [format %g $temperature] $supply" \
             "let ip_ua = i(vsense_ip) * 1e6" \
             "let ic_ua = i(vsense_ic) * 1e6" \
             "print ip_ua ic_ua"

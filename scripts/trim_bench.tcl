@@ -7,9 +7,13 @@ namespace eval trim_bench {
         -constants [file join [file dirname [file normalize [info script]]] aubsit_constants.tcl] \
         -conversion benches/conversion.cir \
         -taps benches/trim_taps.cir \
-        -probe ""]
+        -probe "" \
+        -run all]
     variable tap_temperatures {25 35}
     variable check_temperatures {0 30 85}
+    variable supply_temperature 0
+    variable low_supply 1.14
+    variable crossings {{0 1.14 low} {85 1.26 high}}
     variable title "AUBSIT trim conversion"
     variable probe_values {}
 }
@@ -34,13 +38,16 @@ proc trim_bench::fail {message} {
 proc trim_bench::parse_options {arguments} {
     variable settings
     if {[llength $arguments] % 2} {
-        error "usage: trim_bench.tcl ?-constants FILE? ?-conversion FILE? ?-taps FILE? -probe EXPRESSION"
+        error "usage: trim_bench.tcl ?-constants FILE? ?-conversion FILE? ?-taps FILE? ?-run all|taps? -probe EXPRESSION"
     }
     foreach {name value} $arguments {
         if {![dict exists $settings $name]} {
             error "unknown option $name"
         }
         dict set settings $name $value
+    }
+    if {[dict get $settings -run] ni {all taps}} {
+        error "-run takes all or taps, not '[dict get $settings -run]'"
     }
     if {[dict get $settings -probe] eq ""} {
         error "give the mismatch probe with -probe (a device parameter such as @n.xcell.xm1.nsg13_lv_nmos\[delvto\])"
@@ -120,15 +127,21 @@ proc trim_bench::expanded {path} {
 }
 
 # Run one conversion and return its reading
-proc trim_bench::convert {code temperature} {
+# Without a supply the conversion runs at the header's.
+proc trim_bench::convert {code temperature {supply ""}} {
     variable settings
     variable title
     variable probe_values
     set probe [dict get $settings -probe]
     set includes [concat [list [env_file SIGNOFF_HEADER] [env_file SIGNOFF_NETLIST]] [standard_cells] [list [project_file -conversion]]]
-    set control [aubsit::trim::conversion_control $code $temperature $probe]
-    set folder [file join [env_file SIGNOFF_DIR] conversion_${code}_$temperature]
-    progress "converting at $temperature C with code $code in $folder"
+    set control [aubsit::trim::conversion_control $code $temperature $probe $supply]
+    if {$supply eq ""} {
+        set folder [file join [env_file SIGNOFF_DIR] conversion_${code}_$temperature]
+        progress "converting at $temperature C with code $code in $folder"
+    } else {
+        set folder [file join [env_file SIGNOFF_DIR] conversion_${code}_${temperature}_$supply]
+        progress "converting at $temperature C and $supply V with code $code in $folder"
+    }
     set log [aubsit::trim::run_deck $folder [aubsit::trim::deck $title $includes $control]]
     set reading [aubsit::reading::parse $log reading]
 
@@ -152,19 +165,28 @@ proc trim_bench::convert {code temperature} {
 # Run the tap currents at every code
 proc trim_bench::taps {} {
     variable tap_temperatures
+    variable supply_temperature
+    variable low_supply
+    set nominal $aubsit::trim::nominal_supply
     set includes [list [env_file SIGNOFF_HEADER] [env_file SIGNOFF_NETLIST] [project_file -taps]]
-    set control [aubsit::trim::taps_control [aubsit::trim::tap_points $tap_temperatures]]
+    set supply_points [aubsit::trim::supply_points $supply_temperature [list $nominal $low_supply]]
+    set control [aubsit::trim::taps_control [aubsit::trim::tap_points $tap_temperatures] $supply_points]
     set folder [file join [env_file SIGNOFF_DIR] taps]
-    progress "running the reference blocks at 64 codes and at [join $tap_temperatures { and }] C in $folder"
+    progress "running the reference blocks at 64 codes and at [join $tap_temperatures { and }] C, then at codes 0 and $aubsit::trim::last_code at $supply_temperature C and $nominal V and $low_supply V, in $folder"
     set log [aubsit::trim::run_deck $folder [aubsit::trim::deck "AUBSIT trim taps" $includes $control]]
     set points [aubsit::trim::parse_taps $log]
-    progress "read [dict size $points] operating points"
-    return [aubsit::trim::tap_figures $points]
+    set supply [aubsit::trim::parse_supply_points $log]
+    progress "read [dict size $points] operating points and [dict size $supply] supply points"
+    set figures [aubsit::trim::tap_figures $points]
+    dict set figures supply [aubsit::trim::supply_figures $supply $low_supply $nominal]
+    return $figures
 }
 
 proc trim_bench::main {arguments} {
     variable settings
     variable check_temperatures
+    variable crossings
+    variable low_supply
     variable probe_values
     parse_options $arguments
     aubsit::reading::load_constants [dict get $settings -constants]
@@ -182,6 +204,19 @@ proc trim_bench::main {arguments} {
     figure range_code63_c [dict get $taps range_code63_c]
     if {[dict get $taps reversed_steps] > 0} {
         progress "warning: [dict get $taps reversed_steps] steps move the reading against the others"
+    }
+
+    # Show the supply's effect on the code ends
+    set supply [dict get $taps supply]
+    foreach code [list 0 $aubsit::trim::last_code] {
+        progress [format "w I_C at code %d and %g C: %.5f uA at %g V, %.5f uA at %g V" $code \
+            [dict get $supply temperature] [dict get $supply ic_nominal_code$code] $aubsit::trim::nominal_supply \
+            [dict get $supply ic_low_code$code] $low_supply]
+        figure supply_change_code${code}_pct [expr {100.0 * [dict get $supply change_code$code]}]
+    }
+    if {[dict get $settings -run] eq "taps"} {
+        progress "taps alone, as -run taps asks, so no conversion"
+        return
     }
 
     # Convert at mid-code and choose the code
@@ -214,6 +249,18 @@ proc trim_bench::main {arguments} {
     }
     figure error_max_c [aubsit::trim::largest_magnitude $errors]
     figure residual_c $result([format %g $temperature])
+
+    # Convert at the crossings of supply and temperature
+    set crossing_errors {}
+    foreach crossing $crossings {
+        lassign $crossing check supply side
+        set reading [convert $code $check $supply]
+        set error [expr {[aubsit::reading::degrees $reading] - $check}]
+        lappend crossing_errors $error
+        figure reading_${check}_$side $reading %d
+        figure error_${check}_${side}_c $error
+    }
+    figure error_crossings_c [aubsit::trim::largest_magnitude $crossing_errors]
 
     # Show that every deck saw the same draw
     if {[llength [lsort -unique $probe_values]] != 1} {

@@ -12,6 +12,8 @@ set suites {
     peaks        {tclsh tests/settle/peak_test.tcl}
     margins      {tclsh tests/margins/margins_test.tcl}
     loops        {tclsh tests/loops/loops_test.tcl}
+    noise        {tclsh tests/noise/noise_test.tcl}
+    make         {tclsh tests/make/make_test.tcl}
 }
 
 set total_passed 0

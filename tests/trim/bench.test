@@ -77,7 +77,7 @@ test high-probe {the mismatch probe is equal and drawn in every conversion} {
         lappend values $value
     }
     list [llength $values] [llength [lsort -unique $values]] [expr {[lindex $values 0] != 0}]
-} {4 1 1}
+} {6 1 1}
 test high-kit-temperature {the kit device follows each conversion's temperature} {
     # the stand-in's supply current comes from a kit NMOS at a fixed bias, so it moves with temperature
     set currents {}
@@ -97,7 +97,74 @@ test high-decks {the conversion decks differ only in their control blocks} {
         close $channel
     }
     list [llength $bodies] [llength [lsort -unique $bodies]]
-} {4 1}
+} {6 1}
+
+# Check the crossings of supply and temperature
+test high-crossing-supplies {each crossing sets its supply before reset and its temperature after} {
+    lmap folder {conversion_45_0_1.14 conversion_45_85_1.26} {
+        set channel [open [file join $scratch bench_high $folder deck.cir] r]
+        set control [regsub {^.*(\.control.*\.endc).*$} [read $channel] {\1}]
+        close $channel
+        lindex [regexp -inline {alterparam vdd=\S+\nreset\noption temp=\S+} $control] 0
+    }
+} [list "alterparam vdd=1.14\nreset\noption temp=0.0" "alterparam vdd=1.26\nreset\noption temp=85.0"]
+test high-crossing-readings {the plain stand-in reads at the crossings as at 1.2 V} {
+    list [dict get $high reading_0_low] [dict get $high reading_85_high] \
+        [near [dict get $high error_crossings_c] [expr {max(abs([dict get $high error_0_c]), abs([dict get $high error_85_c]))}] 1e-4]
+} [list [stand_in_reading 0 45 1.029442] [stand_in_reading 85 45 1.029442] 1]
+test high-supply-change {w I_C at the code ends at 1.14 V against 1.2 V} {
+    # the taps stand-in's w I_C changes by -0.6 % at code 0 and -1.2 % at code 63 at 0 C
+    list [dict get $high supply_change_code0_pct] [dict get $high supply_change_code63_pct]
+} {-0.6000 -1.2000}
+
+# Find the worst crossing in both orders
+# The stand-ins move the reading by whole codes at each crossing, and 30 codes are 2.59 C on the
+# stand-in line. At code 45 the plain readings err by -0.19 C at 0 C and -0.12 C at 85 C, so the
+# cold stand-in gives -2.78 C and +0.75 C, and the hot one -1.05 C and +2.47 C.
+proc crossing_errors {figures shift_low shift_high} {
+    set expected_low [expr {[degrees [expr {[stand_in_reading 0 45 1.029442] + $shift_low}]] - 0}]
+    set expected_high [expr {[degrees [expr {[stand_in_reading 85 45 1.029442] + $shift_high}]] - 85}]
+    list [near [dict get $figures error_0_low_c] $expected_low 1e-3] \
+        [near [dict get $figures error_85_high_c] $expected_high 1e-3] \
+        [format %.2f [dict get $figures error_0_low_c]] [format %.2f [dict get $figures error_85_high_c]] \
+        [format %.2f [dict get $figures error_crossings_c]]
+}
+lassign [bench cold high trim_conversion_cold_worst.cir] cold_code cold_output cold_errors
+test crossings-cold-worst {a large negative error cold at low supply} {
+    list $cold_code {*}[crossing_errors [figures $cold_output] -30 10]
+} {0 1 1 -2.78 0.75 2.78}
+lassign [bench hot high trim_conversion_hot_worst.cir] hot_code hot_output hot_errors
+test crossings-hot-worst {a large positive error hot at high supply} {
+    list $hot_code {*}[crossing_errors [figures $hot_output] -10 30]
+} {0 1 1 -1.05 2.47 2.47}
+
+# Fail on a crossing that stops or prints no reading
+test crossings-stop {a crossing conversion that stops fails the bench} {
+    lassign [bench crossing_stop high trim_conversion_crossing_stop.cir] code output errors
+    list $code [string match {*conversion_45_0_1.14*imestep too small*} $errors] \
+        [dict exists [figures $output] error_max_c] [dict exists [figures $output] error_crossings_c]
+} {1 1 1 0}
+test crossings-missing {a crossing conversion without a reading fails the bench} {
+    lassign [bench crossing_missing high trim_conversion_crossing_missing.cir] code output errors
+    list $code [string match {*conversion_45_85_1.26*reading*} $errors] \
+        [dict exists [figures $output] error_0_low_c] [dict exists [figures $output] error_crossings_c]
+} {1 1 1 0}
+test crossings-garbled {a crossing conversion with a fraction for a reading fails the bench} {
+    lassign [bench crossing_garbled high trim_conversion_crossing_garbled.cir] code output errors
+    list $code [string match {*reading: 4.304500e+03 is not a whole number*} $errors] [dict exists [figures $output] error_crossings_c]
+} {1 1 0}
+
+# Run the taps alone
+test taps-alone {-run taps prints the taps figures and converts nothing} {
+    lassign [bench taps_alone high conversion_stub.cir {-run taps}] code output errors
+    set printed [figures $output]
+    list $code [dict get $printed supply_change_code63_pct] [dict exists $printed code] \
+        [llength [glob -nocomplain [file join $scratch bench_taps_alone conversion_*]]]
+} {0 -1.2000 0 0}
+test taps-unknown-part {-run takes all or taps} {
+    lassign [bench taps_bogus high conversion_stub.cir {-run conversions}] code output errors
+    list $code [string match {*-run takes all or taps*} $errors]
+} {1 1}
 
 # Trim a sample that reads low
 lassign [bench low low] low_code low_output

@@ -85,6 +85,18 @@ test control-conversion {the temperature follows the reset} {
     lmap line [list "set num_threads=1" "alterparam trim_code=45" reset "option temp=85.0" run \
         {print @n.x1.xm1.nsg13_lv_nmos[delvto]}] {lsearch -exact $lines $line}
 } {1 2 3 4 5 6}
+test control-conversion-supply {the supply comes before the reset, the temperature after it} {
+    set lines [split [aubsit::trim::conversion_control 45 0 "" 1.14] \n]
+    lmap line [list "alterparam trim_code=45" "alterparam vdd=1.14" reset "option temp=0.0" run] {lsearch -exact $lines $line}
+} {2 3 4 5 6}
+test control-conversion-no-supply {without a supply the header's holds} {
+    regexp {alterparam vdd} [aubsit::trim::conversion_control 45 85 ""]
+} 0
+foreach {name supply} {word abc negative -1.14 zero 0 nan nan} {
+    test supply-refused-$name "supply '$supply' is refused" -body {
+        aubsit::trim::conversion_control 45 0 "" $supply
+    } -returnCodes error -result "supply '$supply' is not a positive voltage"
+}
 test control-taps {the taps run visits every code at both temperatures} {
     set text [aubsit::trim::taps_control [aubsit::trim::tap_points {25 35}]]
     list [regexp -all {alterparam trim_code=} $text] [regexp -all {\nop\n} $text] \

@@ -80,6 +80,69 @@ test parse-bad-code {a point at a code beyond the pins} -body {
     aubsit::trim::parse_taps "tap_point 64 25\nip_ua = 1.967e+00\nic_ua = 2.7e+00\n"
 } -returnCodes error -match glob -result {trim code 64 is outside*}
 
+# Visit the code ends at two supplies
+proc supply_stand_in {changes {temperature 0}} {
+    # w I_C at 1.14 V is that at 1.2 V times 1 plus the change of its code end
+    set points [dict create]
+    foreach code {0 63} change $changes {
+        set current [stand_in_ic $temperature $code]
+        dict set points [list $code [expr {double($temperature)}] 1.2] [dict create ip_ua 2.0 ic_ua $current]
+        dict set points [list $code [expr {double($temperature)}] 1.14] [dict create ip_ua 2.0 ic_ua [expr {$current * (1 + $change)}]]
+    }
+    return $points
+}
+proc supply_changes {figures} {
+    lmap code {0 63} {format %.4f [dict get $figures change_code$code]}
+}
+test supply-points {codes 0 and 63 at each supply} {
+    aubsit::trim::supply_points 0 {1.2 1.14}
+} {{0 0 1.2} {0 0 1.14} {63 0 1.2} {63 0 1.14}}
+test supply-control-order {the supply points come last, each with its supply before reset} {
+    set control [aubsit::trim::taps_control {{0 25} {0 35}} {{63 0 1.2} {63 0 1.14}}]
+    list [regexp {echo tap_point 0 35\n.*alterparam trim_code=63\nalterparam vdd=1.2\nreset\noption temp=0.0\nop\necho supply_point 63 0 1.2\n.*alterparam vdd=1.14\nreset\noption temp=0.0\nop\necho supply_point 63 0 1.14\n} $control] \
+        [regexp {supply_point.*tap_point} $control]
+} {1 0}
+test supply-figures-known {the change of w I_C at each code end} {
+    supply_changes [aubsit::trim::supply_figures [supply_stand_in {-0.006 -0.012}] 1.14]
+} {-0.0060 -0.0120}
+test supply-figures-other-order {a larger change at code 0 and a rise at code 63} {
+    supply_changes [aubsit::trim::supply_figures [supply_stand_in {-0.02 0.004}] 1.14]
+} {-0.0200 0.0040}
+test supply-figures-currents {the currents of both supplies} {
+    set figures [aubsit::trim::supply_figures [supply_stand_in {-0.006 -0.012}] 1.14]
+    list [format %.4f [dict get $figures ic_nominal_code0]] [format %.4f [dict get $figures ic_low_code0]] \
+        [dict get $figures temperature]
+} [list [format %.4f [stand_in_ic 0 0]] [format %.4f [expr {[stand_in_ic 0 0] * 0.994}]] 0.0]
+test supply-figures-missing {a code end missing at the low supply} -body {
+    set points [supply_stand_in {-0.006 -0.012}]
+    dict unset points {63 0.0 1.14}
+    aubsit::trim::supply_figures $points 1.14
+} -returnCodes error -result {taps: code 63, 0.0 C, 1.14 V is missing}
+test supply-figures-two-temperatures {supply points at two temperatures} -body {
+    aubsit::trim::supply_figures [dict merge [supply_stand_in {-0.006 -0.012}] [supply_stand_in {-0.006 -0.012} 30]] 1.14
+} -returnCodes error -match glob -result {*need the supply points at one temperature*}
+test supply-parse {supply points beside tap points} {
+    set log "tap_point 0 25\nip_ua = 1.97e+00\nic_ua = 2.71e+00\nsupply_point 0 0 1.14\nip_ua = 1.80e+00\nic_ua = 2.90e+00\nsupply_point 0 0 1.2\nip_ua = 1.81e+00\nic_ua = 2.95e+00\n"
+    set taps [aubsit::trim::parse_taps $log]
+    set supply [aubsit::trim::parse_supply_points $log]
+    list [dict keys $taps] [dict get $taps {0 25.0} ic_ua] [dict keys $supply] [dict get $supply {0 0.0 1.14} ic_ua]
+} {{{0 25.0}} 2.71 {{0 0.0 1.14} {0 0.0 1.2}} 2.9}
+test supply-parse-garbled {a garbled current at a supply point} -body {
+    aubsit::trim::parse_supply_points "supply_point 63 0 1.14\nip_ua = 1.8e+00\nic_ua = 2.9#e+00\n"
+} -returnCodes error -result {taps: ic_ua at code 63, 0.0 C, 1.14 V is '2.9#e+00', not a positive current}
+test supply-parse-short {a supply point without its supply} -body {
+    aubsit::trim::parse_supply_points "supply_point 63 0\nip_ua = 1.8e+00\nic_ua = 2.9e+00\n"
+} -returnCodes error -result {taps: 'supply_point 63 0' does not name a point}
+test supply-parse-bad-supply {a supply that is no number} -body {
+    aubsit::trim::parse_supply_points "supply_point 63 0 nan\nip_ua = 1.8e+00\nic_ua = 2.9e+00\n"
+} -returnCodes error -result {supply 'nan' is not a positive voltage}
+test supply-parse-empty {a log without supply points} -body {
+    aubsit::trim::parse_supply_points "tap_point 0 25\nip_ua = 1.97e+00\nic_ua = 2.71e+00\n"
+} -returnCodes error -result {taps: no supply points in the log}
+test supply-parse-missing {a supply point without its CTAT current} -body {
+    aubsit::trim::parse_supply_points "supply_point 0 0 1.14\nip_ua = 1.8e+00\nsupply_point 0 0 1.2\nip_ua = 1.8e+00\nic_ua = 2.9e+00\n"
+} -returnCodes error -result {taps: ic_ua missing at code 0, 0.0 C, 1.14 V}
+
 # Find the cover in the needed direction
 test cover-positive-error {a reading too high uses the range down} {
     format %.2f [aubsit::trim::cover 5.0 11.94 -12.40]

@@ -8,8 +8,9 @@ a conversion into a 13-bit reading D, and a fixed line T = A D + B maps it to de
 trim at 30 C chooses the code.
 
 Each integrator is a pair of second-generation current copiers with regulated-cascode memory
-transistors on one shared node. Every analog block is a transistor schematic and nothing is laid
-out yet. The results below show where the design stands against the specification. The main open
+transistors on one shared node. Every analog block is a transistor schematic, and the first
+integrator with DAC1 is also drawn in Magic. Its extracted netlist stands in for its schematic in
+every bench. The results below show where the design stands against the specification. The main open
 item is that the conversions of the benches stop in ngspice with "timestep too small", so every
 row that needs a reading stands open. The kit's PSP model limits no Newton iterate, a failing solve
 can grow to NaN, and ngspice retries from the NaN. The note "Conversion stops: Newton iterates
@@ -56,10 +57,30 @@ The decimator runs beside it and reaches it through kit standard cells.
 | int_reset | out | RSTI through a kit buffer |
 | dout[12:0], done | out | the reading, saturating at 8191, and its valid flag; done falls at the first clock edge that samples start low, and dout holds until the next accepted start |
 
+## Layout
+
+`make layout` draws `aubsit_int1` (`layout/aubsit_int1.tcl`) and checks it with the kit's DRC,
+netgen LVS and Magic's extraction. The note "First integrator layout" gives its floorplan, its
+matched groups and its figures.
+
+![First integrator with DAC1](doc/aubsit_int1_layout.png)
+
+| Figure | Result | Run |
+|---|---|---|
+| size | 149.2 um by 162.4 um | `make layout` |
+| DRC, LVS | no violation, 70 devices and 16 ports match | `make layout` |
+| extracted wiring | 600 fF, C only | `make layout` |
+| settling with int1 extracted | 0.015 % at typical, 0.448 % at slow, 0.253 % at fast | `signoff sim signoff/aubsit_int1.toml settle --corner tt,slow,fast` |
+
+Signoff judges a row on extracted layout only once every block of its bench is drawn. Until the
+other blocks are, each row of a bench that holds int1 prints its figure as the row's schematic
+item, and `signoff/pending` holds the row.
+
 ## Results
 
 Every figure below comes from the schematics with junction areas and estimated wire loads, none
-from an extracted layout or a model, and names the run that made it. `signoff/pending` lists each
+from a model, and names the run that made it. The settle, loops and noise figures marked
+"extracted" come from benches with int1 extracted and the other blocks as schematics. `signoff/pending` lists each
 row that is not met, with its reason.
 
 | Row | Limit | Result | Run |
@@ -68,13 +89,15 @@ row that is not met, with its reason.
 | supply_current | at most 150 uA, typical | no figure from the bench; 139.3 uA in a scratch conversion with a 1 ns maximum step on the earlier RC clock generator | convert bench |
 | supply_shift, error_*, trim_cover* | as the specification | no figure: they need conversions | |
 | trim_step | at most 0.5 C | 0.397 C at typical, 0.411 C at slow, 0.400 C at fast from the reference blocks' operating points at all 64 codes; the trim bench itself fails with its first conversion | `refs_op` |
-| settling | at most 0.2 % | 0.048 % at typical, 0.255 % at fast, 0.445 % at slow | `signoff sim signoff/aubsit.toml settle --corner tt,slow,fast` |
+| settling | at most 0.2 % | extracted, 0.015 % at typical, 0.448 % at slow, 0.253 % at fast (schematic 0.048 %, 0.445 %, 0.255 %) | `signoff sim signoff/aubsit_int1.toml settle --corner tt,slow,fast` |
 | startup | at most 20 us | 12.6 to 15.9 us at 0 and 85 C at every corner | `signoff sim signoff/aubsit.toml startup --corner tt,slow,fast` |
 | phase_margin | at least 45 deg | 59.3 deg (vber loop, fast) over every loop | `signoff sim signoff/aubsit.toml loops --corner tt,slow,fast` |
 | gain_margin | at least 10 dB | 10.17 dB (comparator input loop, slow) over every loop | the same |
-| dump_offset_mv (own row) | at most 50 mV | 6.9 mV at typical, 23.3 mV at slow, 11.2 mV at fast | settle bench, the same run |
-| dac_steering_margin (own row) | at least 0 ns | 2.70 ns at typical, 2.88 ns at slow, 2.77 ns at fast | settle bench, the same run |
-| clock_nonoverlap (own row) | at least 1 ns | 1.50 ns at typical, 1.70 ns at slow, 1.47 ns at fast | settle bench, the same run |
+| dump_offset_mv (own row) | at most 50 mV | extracted, 6.7 mV at typical, 22.3 mV at slow, 11.0 mV at fast | settle bench, the same run |
+| dac_steering_margin (own row) | at least 0 ns | extracted, 2.69 ns at typical, 2.85 ns at slow, 2.75 ns at fast | settle bench, the same run |
+| clock_nonoverlap (own row) | at least 1 ns | extracted, 1.45 ns at typical, 1.62 ns at slow, 1.45 ns at fast | settle bench, the same run |
+| int1_noise (own row) | s at most 1.0e-3 at fast | extracted, 6.35e-3 at fast, 7.10e-3 at typical, 7.20e-3 at slow (estimate from .noise); the note "Noise of the first integrator" gives the rest | `signoff sim signoff/aubsit.toml noise --corner tt,slow,fast` |
+| error_crossings (own row) | within 2.5 C | no figure: it needs conversions after trim | trim bench |
 | count_error, newton_k (own rows) | 0 codes, at most 100 thousand | no figure from the bench; at typical the conversions ran at about 2,900 iterations a cycle until they stopped, about 390 thousand for a conversion | convert bench |
 | model_agreement, sndr, logic, flow | as the specification | not built | |
 
@@ -111,13 +134,15 @@ make test
 | Target | What it runs |
 |---|---|
 | `make typ` | one conversion at 0, 30 and 85 C at the typical corner |
-| `make corners` | the same conversion at the slow and fast corners, each at its own supply and temperature |
-| `make mismatch` | the trim procedure and its conversions on the five fixed-seed mismatch samples |
-| `make trim CORNER=slow SEED=3` | the trim procedure at 30 C, then conversions at 0, 30 and 85 C |
-| `make test` | builds the netlists and the decimator, runs the own tests, then `signoff run` on each configuration in `signoff/` |
+| `make corners` | the same conversions at 0, 30 and 85 C at the slow and fast corners, each at its own supply, printing each reading and error |
+| `make mismatch` | the trim procedure and its conversions at the typical corner and on the five fixed-seed mismatch samples, printing the code, readings and errors of each |
+| `make trim CORNER=slow SEED=3` | the trim procedure at 30 C, then conversions at 0, 30 and 85 C, printing the untrimmed error, the code and the residual, at the corner and on five mismatch samples of the draw SEED (0 is the draw that CI uses) |
+| `make layout` | draws int1 in Magic, then runs DRC, LVS and extraction through `signoff` |
+| `make layout-plot` | plots the layout into `doc/aubsit_int1_layout.png` with KLayout's Python module (`$PYTHON_EXE`) |
+| `make test` | builds the netlists, the decimator and the layout, runs the own tests, then `signoff run` on each configuration in `signoff/` |
 
 The machine must have ngspice 45 with XSPICE and the Icarus `d_cosim` shim, xschem, Icarus
-Verilog, tclsh with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` checks them and
+Verilog, Magic, netgen, KLayout, tclsh with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` checks them and
 installs the Debian packages among them.
 
 ## Sign-off
@@ -141,6 +166,7 @@ row of its own.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics and their symbols |
+| `layout/` | Magic Tcl of the first integrator and its plot script |
 | `spice/` | the front end above the leaves, with estimated wire loads |
 | `benches/` | ngspice decks of the benches |
 | `scripts/` | Tcl: reading, trim procedure, design constants, bench scripts |

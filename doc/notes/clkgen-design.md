@@ -58,9 +58,9 @@ not run on this revision.
 
 | Corner | gap12_ns | gap21_ns | ph1d_delay_ns | ph1d_fall_delay_ns | window_overlap_ns | edge_ns | idd_ua |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 30 C | 1.71 | 1.71 | 4.14 | 4.43 | 0.29 | 0.41 | 1.51 |
-| slow, ss, 1.14 V, 0 C | 1.99 | 1.98 | 4.57 | 4.87 | 0.30 | 0.52 | 1.39 |
-| fast, ff, 1.26 V, 85 C | 1.64 | 1.64 | 4.12 | 4.42 | 0.30 | 0.33 | 1.78 |
+| tt, 1.2 V, 30 C | 1.71 | 1.71 | 3.15 | 3.44 | 0.29 | 0.41 | 1.51 |
+| slow, ss, 1.14 V, 0 C | 1.99 | 1.98 | 3.50 | 3.80 | 0.30 | 0.52 | 1.39 |
+| fast, ff, 1.26 V, 85 C | 1.64 | 1.64 | 3.11 | 3.41 | 0.30 | 0.33 | 1.78 |
 
 Every edge is well under 1 ns, and the supply current stays below the 2.5 uA that the plan allows
 the block.

@@ -98,12 +98,18 @@ every conversion deck. On a kit MOS inside subcircuit `x1` the working form is
    codes at 30 C divided by dmu/dT from the same run.
 2. A conversion at 30 C at code 32 gives D30 and the code.
 3. Conversions at the chosen code at 0, 30 and 85 C give the errors after trim.
+4. Conversions at the chosen code at 0 C and 1.14 V and at 85 C and 1.26 V give the errors at
+   the crossings of supply and temperature, `error_crossings_c`. The note "Trim taps at low
+   supply" gives these figures, the taps deck's points at 1.14 V and the option `-run taps`.
 
 Every conversion deck holds the same title, the same `.include` lines of `$SIGNOFF_HEADER`,
 `$SIGNOFF_NETLIST` and the conversion body, and differs from the others only in its control
 block, so every conversion of a run sees the same mismatch draw. The bench fails when the probe
 prints differently in any deck. The taps deck holds its own instances of the reference blocks, so
 its draw is that of those instances.
+
+The probe must name a device that stays a schematic in every configuration, since an extracted
+block's devices are renumbered. The configuration uses `@n.xafe.xvber.xmq.nsg13_lv_pmos[delvto]`.
 
 The control block sets the temperature after `reset`, because `reset` restores the deck's own
 temperature (see the note on the temperature).
