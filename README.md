@@ -72,9 +72,10 @@ matched groups and its figures.
 | extracted wiring | 600 fF, C only | `make layout` |
 | settling with int1 extracted | 0.015 % at typical, 0.448 % at slow, 0.253 % at fast | `signoff sim signoff/aubsit_int1.toml settle --corner tt,slow,fast` |
 
-Signoff judges a row on extracted layout only once every block of its bench is drawn. Until the
-other blocks are, each row of a bench that holds int1 prints its figure as the row's schematic
-item, and `signoff/pending` holds the row.
+In `signoff/aubsit_int1.toml`, the configuration of the drawn block, signoff judges the settling
+row on extracted layout only once every block of the settle bench is drawn. Until the other blocks
+are, it prints the figure with int1 extracted as the row's schematic item, and `signoff/pending`
+holds the row.
 
 ## Results
 

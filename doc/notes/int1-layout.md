@@ -59,9 +59,9 @@ schematics.
 | DAC steering margin | 2.69 ns, 2.85 ns, 2.75 ns |
 
 The settling row misses at the slow and fast corners on the extracted int1, as it does on its
-schematic, which gives 0.048 % at typical, 0.445 % at slow and 0.255 % at fast. Signoff judges a row on
-the extracted layout only once every block of its bench is drawn, so until then it prints these
-figures as the row's schematic item.
+schematic, which gives 0.048 % at typical, 0.445 % at slow and 0.255 % at fast. In the block's own
+configuration, signoff judges the row on the extracted layout only once every block of the settle
+bench is drawn, so until then it prints these figures as the row's schematic item.
 
 ## What the layout does not do yet
 
