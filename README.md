@@ -154,13 +154,14 @@ figure to the specification's limits, which `signoff/aubsit.limits.toml` keeps u
 line is the verdict, and only SIGNOFF PASS means signed off. `signoff/pending` lists every row that
 is not met yet, with its best figure and reason, and every part that is not built yet.
 
-On a machine with 8 cores, `.ci/run` on a fresh clone with an empty HOME took about 38 minutes
-(85 CPU minutes) and ended SIGNOFF OPEN for both configurations. Of the 26 items of `aubsit`, 6
+On a machine with 8 cores, `.ci/run` on a fresh clone with an empty HOME took about 31 minutes
+(91 CPU minutes) and ended SIGNOFF OPEN for both configurations. Of the 28 items of `aubsit`, 6
 passed (startup, phase_margin, gain_margin, dac_steering_margin, dump_offset_mv and
-clock_nonoverlap), and every other stands in `signoff/pending`. Most of the time went to one conversion of the trim bench, on
-mismatch sample 3, which ran for about 40 minutes before it stopped at 51.5 us. Once conversions
-complete, CI's 62 conversions will dominate its time, which is why the cost of a conversion is a
-row of its own.
+clock_nonoverlap, with int1 extracted), its fault was caught, and every other item stands in
+`signoff/pending`. `aubsit_int1` passed DRC, LVS, extraction and its layout fault, and its settling
+row stands in `signoff/pending`. Most of the time went to the trim bench's conversions, which
+stop. Once conversions complete, CI's 62 conversions will dominate its time, which is why the
+cost of a conversion is a row of its own.
 
 ## Repository
 
