@@ -146,6 +146,11 @@ proc draw {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Draw a via's square, 0.26 um, centred on a point
+proc via {layer x y} {
+    draw $layer [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
 proc progress {message} {
     puts "layout: $message"
     flush stdout
@@ -210,7 +215,7 @@ proc row_nets {names} {
         }
         if {$gate ni $above} {lappend above $gate}
     }
-    return [list [lsort $below] [lsort $above]]
+    return [list $below $above]
 }
 
 # Order a channel's tracks, a supply between the two storage gates
@@ -296,7 +301,7 @@ set rows_top [place_tracks U$row_count [expr {$base + 0.6}]]
 # Write the generated cells, so that their contacts can be read
 writeall force
 set terminals {}
-set gate_tops {}
+set gate_tops [dict map {r info} $row_info {expr 0}]
 proc terminal {half net x y} {
     global terminals
     set points {}
@@ -321,7 +326,7 @@ dict for {name where} $placed {
         lassign $column x1 y1 x2 y2
         set xc [expr {($x1 + $x2) / 2.0 + $dx}]
         draw metal1 [expr {$xc - 0.13}] [expr {$pad - 0.18}] [expr {$xc + 0.13}] [expr {$y1 + $dy + 0.1}]
-        draw via1 [expr {$xc - 0.13}] [expr {$pad - 0.13}] [expr {$xc + 0.13}] [expr {$pad + 0.13}]
+        via via1 $xc $pad
         terminal U$r [expr {$index % 2 ? $source : $drain}] $xc $pad
         incr index
     }
@@ -335,9 +340,9 @@ dict for {name where} $placed {
     set xc [expr {($gx1 + $gx2) / 2.0 + $dx}]
     set top [expr {$gy2 + $dy}]
     draw metal1 [expr {$xc - 0.13}] [expr {$gy1 + $dy}] [expr {$xc + 0.13}] [expr {$top + 0.56}]
-    draw via1 [expr {$xc - 0.13}] [expr {$top + 0.25}] [expr {$xc + 0.13}] [expr {$top + 0.51}]
+    via via1 $xc [expr {$top + 0.38}]
     terminal L[expr {$r + 1}] $gate $xc [expr {$top + 0.38}]
-    dict set gate_tops $r [expr {max([expr {[dict exists $gate_tops $r] ? [dict get $gate_tops $r] : 0}], $top + 0.56)}]
+    dict set gate_tops $r [expr {max([dict get $gate_tops $r], $top + 0.56)}]
 }
 
 # Tie each row's body: a tap strip above its gates, and an N-well over a p row
@@ -359,7 +364,7 @@ dict for {r info} $row_info {
     }
     draw metal1 0.42 [expr {$tap_bottom + 0.05}] [expr {$row_end - 0.02}] [expr {$tap_top - 0.05}]
     set yc [expr {$tap_bottom + 0.18}]
-    draw via1 0.67 [expr {$yc - 0.13}] 0.93 [expr {$yc + 0.13}]
+    via via1 0.8 $yc
     terminal L[expr {$r + 1}] $supply 0.8 $yc
 }
 
@@ -470,7 +475,7 @@ dict for {half nets} $terminals {
         foreach point $points {
             lassign $point xp yp
             draw metal2 [expr {$xp - 0.13}] [expr {min($yp, $yt) - 0.18}] [expr {$xp + 0.13}] [expr {max($yp, $yt) + 0.18}]
-            draw via2 [expr {$xp - 0.13}] [expr {$yt - 0.13}] [expr {$xp + 0.13}] [expr {$yt + 0.13}]
+            via via2 $xp $yt
         }
         set left [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set right [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
@@ -478,7 +483,7 @@ dict for {half nets} $terminals {
             set xs [dict get $spine_x $net]
             set left [expr {min($left, $xs - 0.2)}]
             set right [expr {max($right, $xs + 0.2)}]
-            draw via3 [expr {$xs - 0.13}] [expr {$yt - 0.13}] [expr {$xs + 0.13}] [expr {$yt + 0.13}]
+            via via3 $xs $yt
             extend $net $yt
         }
         # Keep a short track above the least Metal3 area
@@ -506,14 +511,14 @@ foreach {name top bottom side edge} $capacitors {
     draw metal6 [expr {$xs - 0.6}] [expr {$yt - 1.0}] [expr {$x1 + 1.0}] [expr {$yt + 1.0}]
     draw metal5 [expr {$xs - 0.3}] [expr {$yt - 0.5}] [expr {$xs + 1.6}] [expr {$yt + 0.5}]
     draw via5 [expr {$xs + 0.65}] [expr {$yt - 0.31}] [expr {$xs + 1.27}] [expr {$yt + 0.31}]
-    draw via4 [expr {$xs - 0.13}] [expr {$yt - 0.13}] [expr {$xs + 0.13}] [expr {$yt + 0.13}]
+    via via4 $xs $yt
     extend $top $yt
     # Join the bottom plate through a Metal5 tab
     set xs [dict get $spine_x $bottom]
     set yb [dict get [list top [expr {$y1 + 3.0}] bottom [expr {$y2 - 3.0}] \
         middle [expr {($y1 + $y2) / 2.0 - 4.0}]] $edge]
     draw metal5 [expr {$xs - 0.3}] [expr {$yb - 0.4}] [expr {$x1 - 0.5}] [expr {$yb + 0.4}]
-    draw via4 [expr {$xs - 0.13}] [expr {$yb - 0.13}] [expr {$xs + 0.13}] [expr {$yb + 0.13}]
+    via via4 $xs $yb
     extend $bottom $yb
     set y_cap [expr {$y2 + 3.0}]
 }

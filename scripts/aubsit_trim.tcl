@@ -370,6 +370,14 @@ proc aubsit::trim::supply_points {temperature supplies} {
     return $points
 }
 
+# Read I_P and w I_C at an operating point, after a line that names the point
+proc aubsit::trim::point_lines {marker} {
+    return [list op "echo $marker" \
+        "let ip_ua = i(vsense_ip) * 1e6" \
+        "let ic_ua = i(vsense_ic) * 1e6" \
+        "print ip_ua ic_ua"]
+}
+
 # Write the control block of a run of tap currents
 # The deck must hold zero-volt sources vsense_ip and vsense_ic that carry I_P and w I_C from
 # their positive to their negative node.
@@ -384,11 +392,8 @@ proc aubsit::trim::taps_control {points {supply_points {}}} {
             lappend lines "alterparam trim_code=$code" reset
             set previous $code
         }
-        lappend lines "option temp=$temperature" op \
-            "echo tap_point $code [format %g $temperature]" \
-            "let ip_ua = i(vsense_ip) * 1e6" \
-            "let ic_ua = i(vsense_ic) * 1e6" \
-            "print ip_ua ic_ua"
+        lappend lines "option temp=$temperature" \
+            {*}[point_lines "tap_point $code [format %g $temperature]"]
     }
 
     # Visit the supply points last
@@ -399,11 +404,8 @@ proc aubsit::trim::taps_control {points {supply_points {}}} {
         set temperature [check_temperature $temperature]
         set supply [format %g [check_supply $supply]]
         lappend lines "alterparam trim_code=$code" "alterparam vdd=$supply" reset \
-            "option temp=$temperature" op \
-            "echo supply_point $code [format %g $temperature] $supply" \
-            "let ip_ua = i(vsense_ip) * 1e6" \
-            "let ic_ua = i(vsense_ic) * 1e6" \
-            "print ip_ua ic_ua"
+            "option temp=$temperature" \
+            {*}[point_lines "supply_point $code [format %g $temperature] $supply"]
     }
     lappend lines quit .endc
     return [join $lines \n]
