@@ -80,20 +80,21 @@ holds the row.
 ## Results
 
 Every figure below comes from the schematics with junction areas and estimated wire loads, none
-from a model, and names the run that made it. The settle, loops and noise figures marked
-"extracted" come from benches with int1 extracted and the other blocks as schematics. `signoff/pending` lists each
+from a model, and names the run that made it. The figures marked "extracted" come from
+benches with int1 extracted and the other blocks as schematics. The loops bench's copier loops are
+copies of the copier's schematic even then. `signoff/pending` lists each
 row that is not met, with its reason.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| function_typ, function_corners | within 2.5 C at typical, 16 C at each corner | no figure: every conversion stops with "timestep too small", at typical at 6.5 us (0 C), 25.6 us (30 C) and 65.0 us (85 C), at slow at 5.7 us and at fast at 50.6 us | `signoff sim signoff/aubsit.toml convert --corner tt,slow,fast` |
+| function_typ, function_corners | within 2.5 C at typical, 16 C at each corner | no figure: every conversion stops with "timestep too small"; with int1 extracted at typical at 10.6 us (0 C), 75.6 us (30 C) and 17.5 us (85 C), at slow at 6.5 us and at fast at 14.6 us (on int1's schematic 6.5, 25.6, 65.0, 5.7 and 50.6 us) | CI, `signoff run signoff/aubsit.toml` |
 | supply_current | at most 150 uA, typical | no figure from the bench; 139.3 uA in a scratch conversion with a 1 ns maximum step on the earlier RC clock generator | convert bench |
 | supply_shift, error_*, trim_cover* | as the specification | no figure: they need conversions | |
 | trim_step | at most 0.5 C | 0.397 C at typical, 0.411 C at slow, 0.400 C at fast from the reference blocks' operating points at all 64 codes; the trim bench itself fails with its first conversion | `refs_op` |
 | settling | at most 0.2 % | extracted, 0.015 % at typical, 0.448 % at slow, 0.253 % at fast (schematic 0.048 %, 0.445 %, 0.255 %) | `signoff sim signoff/aubsit_int1.toml settle --corner tt,slow,fast` |
-| startup | at most 20 us | 12.6 to 15.9 us at 0 and 85 C at every corner | `signoff sim signoff/aubsit.toml startup --corner tt,slow,fast` |
-| phase_margin | at least 45 deg | 59.3 deg (vber loop, fast) over every loop | `signoff sim signoff/aubsit.toml loops --corner tt,slow,fast` |
-| gain_margin | at least 10 dB | 10.17 dB (comparator input loop, slow) over every loop | the same |
+| startup | at most 20 us | extracted, 12.6 to 15.9 us at 0 and 85 C at every corner | CI, `signoff run signoff/aubsit.toml` |
+| phase_margin | at least 45 deg | extracted, 59.3 deg (vber loop, fast) over every loop | CI, `signoff run signoff/aubsit.toml` |
+| gain_margin | at least 10 dB | extracted, 10.17 dB (comparator input loop, slow) over every loop | the same |
 | dump_offset_mv (own row) | at most 50 mV | extracted, 6.7 mV at typical, 22.3 mV at slow, 11.0 mV at fast | settle bench, the same run |
 | dac_steering_margin (own row) | at least 0 ns | extracted, 2.69 ns at typical, 2.85 ns at slow, 2.75 ns at fast | settle bench, the same run |
 | clock_nonoverlap (own row) | at least 1 ns | extracted, 1.45 ns at typical, 1.62 ns at slow, 1.45 ns at fast | settle bench, the same run |
