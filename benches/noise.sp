@@ -179,24 +179,16 @@ foreach decision 0 1
   .include $ROOT/benches/noise_sample.ctl
   set full_a{$decision} = $noise_s
   set flat_a{$decision} = $noise_s_flat
-  alter cline_vpb = 1
-  alter cline_vpbc = 1
-  alter cline_vnc = 1
-  alter cline_vncc = 1
-  alter cline_vbpj = 1
-  alter cline_vbpc = 1
-  alter cline_vbnc = 1
+  foreach feed vpb vpbc vnc vncc vbpj vbpc vbnc
+    alter cline_$feed = 1
+  end
   noise v(xint1.gate_a) vnoise_ref dec 20 1 10g
   set noise_label = own_a_d{$decision}
   .include $ROOT/benches/noise_sample.ctl
   set own_a{$decision} = $noise_s
-  alter cline_vpb = 1e-18
-  alter cline_vpbc = 1e-18
-  alter cline_vnc = 1e-18
-  alter cline_vncc = 1e-18
-  alter cline_vbpj = 1e-18
-  alter cline_vbpc = 1e-18
-  alter cline_vbnc = 1e-18
+  foreach feed vpb vpbc vnc vncc vbpj vbpc vbnc
+    alter cline_$feed = 1e-18
+  end
 
   * PH2: cell B samples with DAC1 dumped, and cell A holds what it took in PH1
   alter vph1 dc = 0
@@ -216,24 +208,16 @@ foreach decision 0 1
   .include $ROOT/benches/noise_sample.ctl
   set full_b{$decision} = $noise_s
   set flat_b{$decision} = $noise_s_flat
-  alter cline_vpb = 1
-  alter cline_vpbc = 1
-  alter cline_vnc = 1
-  alter cline_vncc = 1
-  alter cline_vbpj = 1
-  alter cline_vbpc = 1
-  alter cline_vbnc = 1
+  foreach feed vpb vpbc vnc vncc vbpj vbpc vbnc
+    alter cline_$feed = 1
+  end
   noise v(xint1.gate_b) vnoise_ref dec 20 1 10g
   set noise_label = own_b_d{$decision}
   .include $ROOT/benches/noise_sample.ctl
   set own_b{$decision} = $noise_s
-  alter cline_vpb = 1e-18
-  alter cline_vpbc = 1e-18
-  alter cline_vnc = 1e-18
-  alter cline_vncc = 1e-18
-  alter cline_vbpj = 1e-18
-  alter cline_vbpc = 1e-18
-  alter cline_vbnc = 1e-18
+  foreach feed vpb vpbc vnc vncc vbpj vbpc vbnc
+    alter cline_$feed = 1e-18
+  end
 
   * Back to reset for the other decision
   alter vph2 dc = 0
