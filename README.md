@@ -101,7 +101,8 @@ row that is not met, with its reason.
 | int1_noise (own row) | s at most 1.0e-3 at fast | extracted, 6.35e-3 at fast, 7.10e-3 at typical, 7.20e-3 at slow (estimate from .noise); the note "Noise of the first integrator" gives the rest | `signoff sim signoff/aubsit.toml noise --corner tt,slow,fast` |
 | error_crossings (own row) | within 2.5 C | no figure: it needs conversions after trim | trim bench |
 | count_error, newton_k (own rows) | 0 codes, at most 100 thousand | no figure from the bench; at typical the conversions ran at about 2,900 iterations a cycle until they stopped, about 390 thousand for a conversion | convert bench |
-| model_agreement, sndr, logic, flow | as the specification | not built | |
+| model_agreement, logic, flow | as the specification | not built | |
+| sndr | at least 66 dB at OSR 128, relative input 0.5, every corner (model) | not built; the extracted int1's noise estimate (.noise) gives about 49 to 50 dB by 10 log(4/s^2), so the row fails until int1_noise is met | `signoff sim signoff/aubsit.toml noise --corner tt,slow,fast` |
 
 The loops bench measures the PTAT and vber op-amp loops, the four regulated-cascode loops of the
 integrators and the comparator's input loop at two input currents. The PTAT op-amp's DC PSRR is

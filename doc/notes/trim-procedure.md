@@ -30,8 +30,8 @@ written the netlists:
     tclsh scripts/make_constants.tcl
 
 `-blocks FILES` names other netlists, `-output FILE` another output, and `-folder FOLDER` the run
-folder (default `build/constants`). The committed file comes from the stand-in blocks in
-`tests/cases/trim_blocks_stub.spice`, and its header says so until you generate it again.
+folder (default `build/constants`). The committed file comes from the designed `aubsit_ptat` and
+`aubsit_vber`, as its header states.
 
 ## Code selection
 
